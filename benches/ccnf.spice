@@ -1,0 +1,89 @@
+tetlo ccnf: frequency shift per uA injected at the switching-device source side, with ccnf and with the gates held
+
+.include benches/ip.spice
+
+.param vtune=0.9 band=0
+.param gain_t=1u gain_s=0 rchoke=1e12 vhold_p=0 vhold_n=0
+
+.include benches/pins.spice
+
+* enable
+ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+ren en_src en 500
+
+xdut vdd vss ibias en band vtune tank_p tank_n lo_p lo_n tetlo
+xcoil tank_p tank_n vdd tetlo_coil
+xload lo_p lo_n tetlo_load
+.include benches/wires.spice
+
+* start: one deterministic kick, so that the staircase is read without noise
+ikick tank_p 0 pwl(0 0 2n 0 2.1n 0.5m 2.2n 0)
+
+* injection staircase in uA, 60 ns steps from 160 ns, 5 ns ramps
+* the steps are long because the varactor and buffer bias nodes settle with about 15 ns
+vinj inj 0 pwl(0 0 160n 0
++ 165n 50 220n 50 225n 0 280n 0 285n -50 340n -50 345n 0 460n 0)
+ginj_t_p 0 xdut.xcore.t_p inj 0 {gain_t}
+ginj_t_n 0 xdut.xcore.t_n inj 0 {gain_t}
+ginj_s_p 0 xdut.xcore.s_p inj 0 {gain_s}
+ginj_s_n 0 xdut.xcore.s_n inj 0 {gain_s}
+
+* bench-only gate hold through a choke, open in the ccnf runs
+* 300 nH is 4.6 kohm at the carrier; 400 ohm damps its ring with the gate node
+lchoke_p xdut.xcore.g_p choke_p 300n
+rchoke_p choke_p hold_p {rchoke}
+vhold_p hold_p 0 {vhold_p}
+lchoke_n xdut.xcore.g_n choke_n 300n
+rchoke_n choke_n hold_n {rchoke}
+vhold_n hold_n 0 {vhold_n}
+
+.save v(tank_p) v(tank_n) v(inj) v(xdut.xcore.g_p) v(xdut.xcore.g_n) v(xdut.xcore.t_p) v(xdut.xcore.s_p)
+.tran 2p 460n
+
+.control
+foreach k 1 2
+  if $k = 1
+    set site = t
+    alterparam gain_t = 1u
+    alterparam gain_s = 0
+  else
+    set site = s
+    alterparam gain_t = 0
+    alterparam gain_s = 1u
+  end
+
+  * with ccnf
+  alterparam rchoke = 1e12
+  reset
+  run
+  if vecmax(v(xdut.xcore.t_p)) > 5m
+    echo "probe ok"
+  else
+    echo "error: xdut.xcore.t_p carries no current"
+    quit 1
+  end
+  meas tran hold_p avg v(xdut.xcore.g_p) from=130n to=160n
+  meas tran hold_n avg v(xdut.xcore.g_n) from=130n to=160n
+  set holdp = $&hold_p
+  set rawfile = "ccnf_{$site}_free.raw"
+  write $rawfile v(tank_p) v(tank_n) v(inj)
+
+  * gates held at the measured bias
+  alterparam vhold_p = $&hold_p
+  alterparam vhold_n = $&hold_n
+  alterparam rchoke = 400
+  reset
+  run
+  meas tran drift_p avg v(xdut.xcore.g_p) from=130n to=160n
+  let moved = abs(drift_p - $holdp)
+  if moved < 5m
+    echo "hold ok"
+  else
+    echo "error: the choke hold moved the gate bias"
+    quit 1
+  end
+  set rawfile = "ccnf_{$site}_held.raw"
+  write $rawfile v(tank_p) v(tank_n) v(inj)
+end
+.endc
+.end

@@ -1,0 +1,17 @@
+* tetlo_core: two ccnf halves cross-driven through cx, and the tuning network
+
+.subckt tetlo_core vdd vss tank_p tank_n vtune band vdd_en
+
+* halves
+xhalf_p vss tank_p tank_n g_p s_p t_p tetlo_ccnf_half
+xhalf_n vss tank_n tank_p g_n s_n t_n tetlo_ccnf_half
+
+* gate loads
+* 20 kohm from the enabled rail, so the 1.8 pF gate node charges in about 40 ns
+xrg_p vdd_en g_p vss sky130_fd_pr__res_high_po w=1 l=60
+xrg_n vdd_en g_n vss sky130_fd_pr__res_high_po w=1 l=60
+
+* tuning network
+xtune vdd vss tank_p tank_n vtune band vdd_en tetlo_tune
+
+.ends tetlo_core

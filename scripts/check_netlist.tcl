@@ -1,0 +1,137 @@
+# kit-device check of the ip netlists
+# usage: tclsh scripts/check_netlist.tcl netlist/*.spice
+
+namespace eval netcheck {
+    variable kit_devices {
+        sky130_fd_pr__nfet_01v8
+        sky130_fd_pr__pfet_01v8
+        sky130_fd_pr__res_generic_po
+        sky130_fd_pr__res_high_po
+        sky130_fd_pr__cap_mim_m3_1
+    }
+    variable mosfets {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+}
+
+# logical lines with continuations joined, comments dropped
+proc netcheck::lines {text} {
+    set result {}
+    foreach raw [split $text \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {(\s\$|;|//).*$} $line {} line
+        set line [string trim $line]
+        if {[string index $line 0] eq "+"} {
+            if {[llength $result] == 0} {
+                error "continuation line with nothing to continue: $raw"
+            }
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# subcircuit names defined in a set of texts
+proc netcheck::defined {texts} {
+    set names {}
+    foreach text $texts {
+        foreach line [lines $text] {
+            if {[string tolower [lindex $line 0]] eq ".subckt"} {
+                lappend names [string tolower [lindex $line 1]]
+            }
+        }
+    }
+    return $names
+}
+
+# faults in one netlist text, as a list of messages
+proc netcheck::faults {text own} {
+    variable kit_devices
+    variable mosfets
+    set found {}
+    set depth 0
+    foreach line [lines $text] {
+        set first [string tolower [lindex $line 0]]
+        if {$first eq ".subckt"} {
+            incr depth
+            continue
+        }
+        if {$first eq ".ends"} {
+            incr depth -1
+            continue
+        }
+        if {[string index $first 0] eq "."} {
+            if {$first ni {.include .lib .param .global}} {
+                lappend found "control card in a block netlist: $line"
+            }
+            continue
+        }
+        if {$depth != 1} {
+            lappend found "element outside a subcircuit: $line"
+            continue
+        }
+        if {[string index $first 0] ne "x"} {
+            lappend found "ideal element: $line"
+            continue
+        }
+        set params {}
+        set model ""
+        foreach token [lrange $line 1 end] {
+            if {[string first = $token] >= 0} {
+                lassign [split $token =] key value
+                dict set params [string tolower $key] $value
+            } else {
+                set model [string tolower $token]
+            }
+        }
+        if {$model in $kit_devices} {
+            if {$model in $mosfets} {
+                foreach key {ad as pd ps} {
+                    if {![dict exists $params $key] || [dict get $params $key] in {0 0.0}} {
+                        lappend found "mosfet without $key: $line"
+                    }
+                }
+            }
+        } elseif {$model in $own} {
+            if {[dict exists $params m] || [dict exists $params mult]} {
+                lappend found "m= on a project subcircuit: $line"
+            }
+        } else {
+            lappend found "not a kit device or project subcircuit ($model): $line"
+        }
+    }
+    return $found
+}
+
+proc netcheck::read {path} {
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    return $text
+}
+
+proc netcheck::main {paths} {
+    if {[llength $paths] == 0} {
+        puts stderr "check_netlist: no netlist given"
+        return 1
+    }
+    set texts {}
+    foreach path $paths {
+        lappend texts [netcheck::read $path]
+    }
+    set own [defined $texts]
+    set count 0
+    foreach path $paths text $texts {
+        foreach fault [faults $text $own] {
+            puts "$path: $fault"
+            incr count
+        }
+    }
+    puts "check_netlist: [llength $paths] files, $count faults"
+    return [expr {$count > 0}]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "check_netlist.tcl"} {
+    exit [netcheck::main $::argv]
+}
