@@ -50,6 +50,15 @@ echo "m1_vdg_max_v = $&vdg"
 echo "m1_vds_max_v = $&vds"
 echo "m1_vgd_max_v = $&vgd"
 
+* gate ramp: en at half swing to the gate at 90% of its settled mean
+let en_half = vecmax(v(en)) / 2
+meas tran t_en when v(en)=$&en_half rise=1
+meas tran g_settled avg v(xdut.xcore.g_p) from=215n to=235n
+let g_mark = 0.9 * g_settled
+meas tran t_gate when v(xdut.xcore.g_p)=$&g_mark rise=1
+let ramp = (t_gate - t_en) * 1e9
+echo "gate_ramp_ns = $&ramp"
+
 write osc.raw v(en) v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ibias) i(vdd) i(vref)
 .endc
 .end
