@@ -15,8 +15,9 @@ smaller of the two.
 
 Attempt 1
    Circuit: the first cut (M1 300 um, M3 200/0.5 um, Rr 337 ohm, Rt 12.5 ohm, Cf 0.81 pF,
-   C2 1.17 pF, Cx 0.66 pF, 20 kohm gate loads). Run:
-   ``signoff sim signoff/tetlo.toml ccnf --corner tt --samples 0``, 60 ns steps of +-50 uA.
+   C2 1.17 pF, Cx 0.66 pF, 20 kohm gate loads). Run: the ccnf bench in
+   ``signoff run signoff/tetlo.toml`` on a clean clone of commit 0302b26, 60 ns steps of
+   +-50 uA. At tt:
 
    ============  ===============  ===============  =================  ===========
    site          held (Hz/uA)     ccnf (Hz/uA)     resolution (Hz/uA) suppression
@@ -25,7 +26,12 @@ Attempt 1
    s             -11954           -17878           212                -3.5 dB
    ============  ===============  ===============  =================  ===========
 
-   At ``t`` the row is met. At ``s`` the loop makes the shift larger. The loop holds the
+   At ss_cold the suppression is +15.2 dB at ``t`` and -0.5 dB at ``s``. At ff_hot it is
+   +1.6 dB at ``s``, and no figure is printed at ``t``, where the held shift (-57 Hz/uA) is
+   under 8 times the resolution (15.6 Hz/uA). Over the ten mismatch samples at tt the row
+   reads -3.3 to -3.8 dB.
+
+   At ``t`` the row is met where it can be judged. At ``s`` the loop makes the shift larger. The loop holds the
    current in Rr, and at ``s`` that current is the channel current plus the injected one,
    so the channel gives up the whole injected current (held, it gives up about 0.9 of it
    through the source degeneration). No sizing of a loop that samples the source current

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 the plan. Their findings R1 to R11, and S1 and S2 from a second reading of the plan, are
 kept below with the fix taken, the test or run that covers each, and its present result.
 Every present result is from the first cut on the schematic with estimated wire loads. The
-runs are ``signoff sim signoff/tetlo.toml BENCH --corner CORNER --samples 0`` unless the
-entry says otherwise.
+runs are the benches of ``signoff run signoff/tetlo.toml`` on a clean clone of commit
+0302b26, as ``.ci/run`` calls it, unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,9 @@ entry says otherwise.
      - The gate is driven through Cx and loaded by 20 kohm (about 36 ns). The held
        reference holds each gate through a bench-only 300 nH choke.
      - startup at every corner and tuning end; ccnf uses the choke hold.
-     - Start-up 14.3 to 30.7 ns over the three corners (limit 150). The gate ramp time is
-       not printed separately yet.
+     - Start-up 14.3 to 30.7 ns over the three corners (limit 150). Gate ramp from en to
+       90% of the settled gate level: 13.6 to 15.2 ns at tt, 21.5 to 24.0 ns at ss_cold,
+       8.6 to 9.5 ns at ff_hot (osc in ``signoff run``).
    * - R9
      - MIM and junctions move over the corners while MOS gates do not, so the bands drift
        out of range.

@@ -82,8 +82,8 @@ CCNF shift at the source node
 -----------------------------
 
 With the current injected at the switching-device source node s, the loop makes the shift
-worse, not better: -18.4 kHz/uA with CCNF against -13.4 kHz/uA with the gates held at tt
-(``signoff sim signoff/tetlo.toml ccnf --corner tt``, 35 ns steps). The loop holds the current
+worse, not better: -17.9 kHz/uA with CCNF against -12.0 kHz/uA with the gates held at tt
+(the ccnf bench in ``signoff run signoff/tetlo.toml`` on commit 0302b26). The loop holds the current
 in Rr, which at s is the channel current plus the injected one, so the channel gives up
 the injected current. No sizing of a source-sampling loop changes this. The row stays
 unmet and listed.

@@ -3,11 +3,11 @@
 .subckt tetlo_ccnf_half vss d d_opp g s t
 
 * switching device
-* 300 um at about 6 uA/um; wider only adds cgs to the tank faster than it adds gm
+* 300 um at about 5 uA/um; wider only adds cgs to the tank faster than it adds gm
 xm1 d g s vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * feedback device, gate on s and source on t, so its vgs is the drop on rr
-* 200 um at l=0.5 keeps it in weak inversion (about 0.1 uA/um) for the highest gm3 rg
+* 200 um at l=0.5 keeps it in weak inversion (about 0.2 uA/um at tt) for the highest gm3 rg
 xm3 g s t vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * current sampling and tail

@@ -23,11 +23,40 @@ loads), working at typical. Corners, mismatch, layout and the behavioural model 
 
 ## Results at typical
 
-Figures are from the schematic at tt (1.8 V, 27 C), from the whole sign-off run
-`signoff run signoff/tetlo.toml` on commit 0dae554. Rows with a tuning end are the worst of
-band 0 and 1 at vtune 0.2 and 1.6 V.
+Figures are from the whole sign-off run `signoff run signoff/tetlo.toml`, as `.ci/run`
+calls it, on a clean clone of commit 0302b26. The tt column is typical (1.8 V, 27 C); the
+other column gives the worst of ss_cold (1.7 V, -20 C) and ff_hot (1.9 V, 85 C). Rows with
+a tuning end are the worst of band 0 and 1 at vtune 0.2 and 1.6 V. The verdict of that run
+is SIGNOFF OPEN: everything that fails is on `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | Other corners |
+|---|---|---|---|
+| osc_typical (vtune 0.9 V, band 0) | 2.3 to 2.7 GHz | 2.521 GHz | typical only |
+| osc_corners | 2.0 to 3.0 GHz | 2.351 to 2.595 GHz | met, 2.252 to 2.707 GHz |
+| band_bottom | at most 2.38 GHz | 2.351 GHz | unmet at ff_hot, 2.461 GHz |
+| band_top | at least 2.50 GHz | 2.595 GHz | unmet at ss_cold, 2.492 GHz |
+| band_overlap | at least 10 MHz | 20.7 MHz | met, 13.7 MHz at ss_cold |
+| ccnf_suppression | at least 6 dB | -3.5 dB (at s; +7.6 dB at t) | unmet, see below |
+| ccnf_suppression_mismatch | at least 6 dB, 10 samples | -3.8 to -3.3 dB | typical only |
+| ccnf_phase_margin | at least 45 deg | 75.3 deg | met, 71.9 deg at ff_hot |
+| negative_resistance | at least 2 | 3.26 | met, 3.20 at ff_hot |
+| startup | at most 150 ns | 21.8 ns | met, 30.7 ns at ss_cold |
+| swing | at least 0.3 Vpp | 0.722 Vpp | met, 0.683 Vpp at ff_hot |
+| second_harmonic | at most -20 dBc | -82.4 dBc | met |
+| second_harmonic_mismatch | at most -20 dBc, 10 samples | -50.0 dBc | typical only |
+| third_harmonic | at most -20 dBc | -38.0 dBc | met, -37.2 dBc at ff_hot |
+| supply_current | at most 16 mA | 6.17 mA | typical only |
+| model_agreement | at most 1% | not built | |
+| phase_noise_1mhz (stretch, estimate) | at most -112 dBc/Hz | -118.9 dBc/Hz | -118.0 at ff_hot |
+| phase_noise_10khz (stretch, estimate) | at most -70 dBc/Hz | -62.4 dBc/Hz | unmet everywhere |
+| ibias_off (own row, en low) | at least 0.3 V | 0.653 V | met, 0.381 V at ss_cold |
+
+Every figure comes from the schematic. The CCNF figure is the smaller of two injection
+sites: the switching device's source node `s` and the tail node `t` at the outer end of
+the sampling resistor. At `t` the loop works as planned. At `s` the loop holds the current
+in the sampling resistor, which there includes the injected current, so the channel gives
+it up and the shift grows. The row stays on the list of open items, with the attempts in
+`doc/attempts.rst`.
 
 Stretch rows are estimates from `.noise` through Leeson's expression with the coil's Q, and
 gate nothing.
