@@ -3,7 +3,7 @@ BENCHES := osc tune ccnf negres loop noise
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all typical sim test check-netlist signoff lock clean block
+.PHONY: all typical sim test check-netlist signoff lock clean block crossings
 
 all: test typical
 
@@ -26,6 +26,19 @@ check-netlist:
 # the whole sign-off, as ci runs it
 signoff:
 	signoff run $(CONFIG)
+
+# the shortest benches at the crossings of the ranges, outside ci
+CROSSINGS := ss_cold_1v9 ff_hot_1v7 ff_cold_1v9 ff_hot_1v7_high ss_cold_1v9_low ss_hot_1v7_high
+CROSSING_BENCHES := negres tune osc
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/tetlo.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$corner.$$bench.log 2>&1; \
+	    grep -E '^row |error' build/crossings/$$corner.$$bench.log || true; \
+	  done; \
+	done
 
 lock:
 	signoff lock
