@@ -37,7 +37,8 @@ lchoke_n xdut.xcore.g_n choke_n 300n
 rchoke_n choke_n hold_n {rchoke}
 vhold_n hold_n 0 {vhold_n}
 
-.save v(tank_p) v(tank_n) v(inj) v(xdut.xcore.g_p) v(xdut.xcore.g_n) v(xdut.xcore.t_p) v(xdut.xcore.s_p)
+.save v(tank_p) v(tank_n) v(inj) v(xdut.xcore.s_p) v(xdut.xcore.t_p) v(xdut.xcore.g_p)
++ v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n)
 .tran 2p 460n
 
 .control
@@ -56,17 +57,19 @@ foreach k 1 2
   alterparam rchoke = 1e12
   reset
   run
-  if vecmax(v(xdut.xcore.t_p)) > 5m
-    echo "probe ok"
-  else
-    echo "error: xdut.xcore.t_p carries no current"
-    quit 1
+  foreach node s_p t_p g_p s_n t_n g_n
+    if vecmax(v(xdut.xcore.$node)) > 5m
+      echo "probe ok"
+    else
+      echo "error: xdut.xcore.$node never rises"
+      quit 1
+    end
   end
   meas tran hold_p avg v(xdut.xcore.g_p) from=130n to=160n
   meas tran hold_n avg v(xdut.xcore.g_n) from=130n to=160n
   set holdp = $&hold_p
   set rawfile = "ccnf_{$site}_free.raw"
-  write $rawfile v(tank_p) v(tank_n) v(inj)
+  write $rawfile v(tank_p) v(tank_n) v(inj) v(xdut.xcore.s_p) v(xdut.xcore.t_p) v(xdut.xcore.g_p) v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n)
 
   * gates held at the measured bias
   alterparam vhold_p = $&hold_p
@@ -83,7 +86,7 @@ foreach k 1 2
     quit 1
   end
   set rawfile = "ccnf_{$site}_held.raw"
-  write $rawfile v(tank_p) v(tank_n) v(inj)
+  write $rawfile v(tank_p) v(tank_n) v(inj) v(xdut.xcore.s_p) v(xdut.xcore.t_p) v(xdut.xcore.g_p) v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n)
 end
 .endc
 .end

@@ -632,13 +632,32 @@ proc ccnf::segments {t inj {shortest 10e-9}} {
     list $result $tolerance
 }
 
-proc ccnf::analyse {t p n inj} {
+proc ccnf::slope {levels values} {
+    set count [llength $levels]
+    set xm [expr {[tcl::mathop::+ {*}$levels] / $count}]
+    set ym [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set num 0.0
+    set den 0.0
+    foreach x $levels y $values {
+        set num [expr {$num + ($x - $xm) * ($y - $ym)}]
+        set den [expr {$den + ($x - $xm) ** 2}]
+    }
+    if {$den == 0} {
+        error "all segments at one injection level"
+    }
+    expr {$num / $den}
+}
+
+# probes maps a name to a waveform; each gets the slope of its mean level per unit
+# of injection, and "amplitude" the slope of the differential tank amplitude
+proc ccnf::analyse {t p n inj {probes {}}} {
     lassign [ccnf::segments $t $inj] segments tolerance
     set d [osc::diff $p $n]
     set levels {}
     set freqs {}
     set zeros {}
     set gated 0
+    set means [dict create]
     foreach segment $segments {
         lassign $segment start end level
         set middle [expr {0.5 * ($start + $end)}]
@@ -657,6 +676,17 @@ proc ccnf::analyse {t p n inj} {
         if {$level == 0} {
             lappend zeros $frequency
         }
+        if {[dict size $probes]} {
+            set cycles [osc::envelope $t $d $middle $end]
+            if {[llength $cycles] == 0} {
+                error [format "segment at %.1f ns: no differential cycles" [expr {$start * 1e9}]]
+            }
+            dict lappend means amplitude \
+                [expr {[tcl::mathop::+ {*}[lmap cycle $cycles {lindex $cycle 1}]] / [llength $cycles]}]
+            dict for {name values} $probes {
+                dict lappend means $name [osc::mean $t $values $middle $end]
+            }
+        }
     }
     set steps {}
     foreach level $levels {
@@ -672,18 +702,13 @@ proc ccnf::analyse {t p n inj} {
     }
     set step [pick::min $steps]
 
-    set count [llength $levels]
-    set xm [expr {[tcl::mathop::+ {*}$levels] / $count}]
-    set ym [expr {[tcl::mathop::+ {*}$freqs] / $count}]
-    set num 0.0
-    set den 0.0
-    foreach x $levels y $freqs {
-        set num [expr {$num + ($x - $xm) * ($y - $ym)}]
-        set den [expr {$den + ($x - $xm) ** 2}]
+    set shifts [dict create]
+    dict for {name values} $means {
+        dict set shifts $name [ccnf::slope $levels $values]
     }
-    dict create slope [expr {$num / $den}] \
+    dict create slope [ccnf::slope $levels $freqs] \
         resolution [expr {([pick::max $zeros] - [pick::min $zeros]) / $step}] \
-        step $step levels $levels freqs $freqs
+        step $step levels $levels freqs $freqs shifts $shifts
 }
 
 # the free shift is floored at the larger of the two runs' resolutions

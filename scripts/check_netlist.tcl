@@ -109,6 +109,59 @@ proc netcheck::faults {text own} {
     return $found
 }
 
+# inner core nets that a bench text names as xdut.xcore.NET
+proc netcheck::probes {text} {
+    set found {}
+    foreach {match net} [regexp -all -inline -nocase {xdut\.xcore\.([a-z0-9_]+)} $text] {
+        set net [string tolower $net]
+        if {$net ni $found} {
+            lappend found $net
+        }
+    }
+    return $found
+}
+
+# nets of the tetlo_core subcircuit: its ports and the nodes of its instances
+proc netcheck::nets {text cell} {
+    set nets {}
+    set inside 0
+    foreach line [lines $text] {
+        set first [string tolower [lindex $line 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $line 1]] eq $cell} {
+            set inside 1
+            lappend nets {*}[string tolower [lrange $line 2 end]]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside} {
+            foreach token [lrange $line 1 end-1] {
+                if {[string first = $token] < 0} {
+                    lappend nets [string tolower $token]
+                }
+            }
+        }
+    }
+    lsort -unique $nets
+}
+
+# probes missing from the list, and listed nets that the core does not have
+proc netcheck::probe_faults {benches listed core} {
+    set found {}
+    set nets [nets $core tetlo_core]
+    foreach net $listed {
+        if {$net ni $nets} {
+            lappend found "listed probe $net is no net of tetlo_core"
+        }
+    }
+    dict for {path text} $benches {
+        foreach net [probes $text] {
+            if {$net ni $listed} {
+                lappend found "$path: probe xdut.xcore.$net is not in the list of probed nets"
+            }
+        }
+    }
+    return $found
+}
+
 proc netcheck::read {path} {
     set channel [open $path r]
     set text [::read $channel]

@@ -150,14 +150,25 @@ test tune-e2e-4 {tune with a dead end prints the others and no band figures} -bo
 
 # ccnf, zero-level drift spread 100 kHz over a 10 uA step gives 10 kHz/uA resolution
 
-proc ccnffiles {dir slopes} {
+proc ccnffiles {dir slopes {shifts {}}} {
     foreach {name slope} $slopes seed {1 2 3 4} {
-        gen::staircase [file join $dir ccnf_$name.raw] [gen::steps 2.44e9 $slope] $seed
+        set levels {amplitude 0 s 0 t 0 g 0}
+        if {[dict exists $shifts $name]} {
+            set levels [dict get $shifts $name]
+        }
+        gen::staircase [file join $dir ccnf_$name.raw] [gen::steps 2.44e9 $slope] $seed $levels
     }
 }
 
+# probe levels in V per uA, unequal in every site and mode
+set shifts {
+    s_free {amplitude 2e-3 s 1e-4 t 2e-5 g -3e-4}
+    s_held {amplitude -1e-3 s 4e-5 t 1e-5 g 0}
+    t_free {amplitude 5e-4 s 3e-6 t 6e-6 g -2e-5}
+    t_held {amplitude 0 s 7e-6 t 7e-6 g 0}
+}
 set first [gen::tempdir]
-ccnffiles $first {t_held 1e6 t_free -1e5 s_held 1e6 s_free 2e3}
+ccnffiles $first {t_held 1e6 t_free -1e5 s_held 1e6 s_free 2e3} $shifts
 set run [gen::bench ccnf $first]
 
 test ccnf-e2e-1 {ccnf slopes, resolution and suppression per site} -body {
@@ -169,12 +180,12 @@ test ccnf-e2e-1 {ccnf slopes, resolution and suppression per site} -body {
         [gen::figure $run suppression_s_db 40.0 0.05] [gen::figure $run bound_s 1 0]
 } -result ok
 
-test ccnf-e2e-2 {ccnf suppression is the t site when it is smaller} -body {
-    gen::figure $run suppression_db 20.0 0.05
+test ccnf-e2e-2 {ccnf suppression is the s site even where t is smaller} -body {
+    gen::figure $run suppression_db 40.0 0.05
 } -result ok
 
 # 20 log10(5e5 / 1.5e5) = 10.458 dB at s, 40 dB at t
-test ccnf-e2e-3 {ccnf suppression is the s site when it is smaller} -body {
+test ccnf-e2e-3 {ccnf suppression is the s site where it is smaller} -body {
     set dir [gen::tempdir]
     ccnffiles $dir {t_held 1e6 t_free 2e3 s_held 5e5 s_free 1.5e5}
     set other [gen::bench ccnf $dir]
@@ -183,7 +194,23 @@ test ccnf-e2e-3 {ccnf suppression is the s site when it is smaller} -body {
         [gen::figure $other suppression_s_db 10.458 0.05] [gen::figure $other suppression_db 10.458 0.05]
 } -result ok
 
-test ccnf-e2e-4 {ccnf held shift under 8 x resolution fails} -body {
+# rr is the s level less the t level
+test ccnf-e2e-4 {ccnf probe shifts per site and mode} -body {
+    set checks {}
+    dict for {case levels} $shifts {
+        lassign [split $case _] site mode
+        dict with levels {
+            lappend checks \
+                [gen::figure $run amp_uv_per_ua_${site}_$mode [expr {1e6 * $amplitude}] 2.0] \
+                [gen::figure $run s_uv_per_ua_${site}_$mode [expr {1e6 * $s}] 0.01] \
+                [gen::figure $run g_uv_per_ua_${site}_$mode [expr {1e6 * $g}] 0.01] \
+                [gen::figure $run rr_uv_per_ua_${site}_$mode [expr {1e6 * ($s - $t)}] 0.01]
+        }
+    }
+    gen::all {*}$checks
+} -result ok
+
+test ccnf-e2e-5 {ccnf held shift under 8 x resolution at t is a note, not a failure} -body {
     set dir [gen::tempdir]
     foreach name {t_free s_held s_free} {
         file copy [file join $first ccnf_$name.raw] $dir
@@ -191,11 +218,23 @@ test ccnf-e2e-4 {ccnf held shift under 8 x resolution fails} -body {
     gen::staircase [file join $dir ccnf_t_held.raw] [gen::steps 2.44e9 5e4] 1
     set other [gen::bench ccnf $dir]
     file delete -force $dir
-    list [dict get $other status] [string match "*site t: held shift below 8 x resolution*" [dict get $other err]] \
-        [dict exists $other figures suppression_db] [dict exists $other figures suppression_s_db]
+    list [dict get $other status] [string match "*note: tail site not judged, site t: held shift below 8 x resolution*" \
+        [dict get $other out]] [dict exists $other figures suppression_t_db] [gen::figure $other suppression_db 40.0 0.05]
+} -result {0 1 0 ok}
+
+test ccnf-e2e-6 {ccnf held shift under 8 x resolution at s fails} -body {
+    set dir [gen::tempdir]
+    foreach name {t_free t_held s_free} {
+        file copy [file join $first ccnf_$name.raw] $dir
+    }
+    gen::staircase [file join $dir ccnf_s_held.raw] [gen::steps 2.44e9 5e4] 1
+    set other [gen::bench ccnf $dir]
+    file delete -force $dir
+    list [dict get $other status] [string match "*site s: held shift below 8 x resolution*" [dict get $other err]] \
+        [dict exists $other figures suppression_db] [dict exists $other figures suppression_t_db]
 } -result {1 1 0 1}
 
-test ccnf-e2e-5 {ccnf with a file missing fails} -body {
+test ccnf-e2e-7 {ccnf with a file missing fails} -body {
     set dir [gen::tempdir]
     foreach name {t_free t_held s_held} {
         file copy [file join $first ccnf_$name.raw] $dir
@@ -203,6 +242,20 @@ test ccnf-e2e-5 {ccnf with a file missing fails} -body {
     set other [gen::bench ccnf $dir]
     file delete -force $dir
     list [dict get $other status] [string match "*missing file*ccnf_s_free.raw*" [dict get $other err]] \
+        [dict exists $other figures suppression_db]
+} -result {1 1 0}
+
+test ccnf-e2e-8 {ccnf with a probe vector missing fails} -body {
+    set dir [gen::tempdir]
+    foreach name {t_free t_held s_held} {
+        file copy [file join $first ccnf_$name.raw] $dir
+    }
+    set t [gen::grid 0.0 270e-9 3e-12 4]
+    gen::raw [file join $dir ccnf_s_free.raw] {Transient Analysis} {time v(tank_p) v(tank_n) v(inj)} \
+        [list $t [lrepeat [llength $t] 1.8] [lrepeat [llength $t] 1.8] [lrepeat [llength $t] 0.0]]
+    set other [gen::bench ccnf $dir]
+    file delete -force $dir
+    list [dict get $other status] [string match "*no vector v(xdut.xcore.s_p)*" [dict get $other err]] \
         [dict exists $other figures suppression_db]
 } -result {1 1 0}
 

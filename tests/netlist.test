@@ -63,4 +63,35 @@ test netlist-cells {every listed cell and the top level are defined} -body {
     set missing
 } -result {}
 
+# probed core nets
+
+proc listed {} {
+    set channel [open [file join $::root netlist tetlo_core_probes.txt] r]
+    set names [string tolower [regexp -all -inline {\S+} [read $channel]]]
+    close $channel
+    return $names
+}
+
+test probes-case {an unlisted probe and a net deeper than the core are refused} -body {
+    set benches [dict create case [netcheck::read [file join $here cases bench_unlisted.spice]]]
+    set core ".subckt tetlo_core vss g_p s_n\nxm a g_p s_n b\n.ends\n"
+    netcheck::probe_faults $benches {g_p s_n} $core
+} -result {{case: probe xdut.xcore.xhalf_p is not in the list of probed nets}}
+
+test probes-listed-net {a listed net that the core lacks is refused} -body {
+    netcheck::probe_faults {} {g_p t_x} ".subckt tetlo_core vss g_p\n.ends\n"
+} -result {{listed probe t_x is no net of tetlo_core}}
+
+test probes-benches {every bench probes only listed nets of tetlo_core} -body {
+    set benches [dict create]
+    foreach path [glob -directory [file join $root benches] *.spice] {
+        dict set benches [file tail $path] [netcheck::read $path]
+    }
+    set core {}
+    foreach path [glob -directory [file join $root netlist] *.spice] {
+        append core [netcheck::read $path] \n
+    }
+    list [expr {[llength [listed]] >= 6}] [netcheck::probe_faults $benches [listed] $core]
+} -result {1 {}}
+
 cleanupTests

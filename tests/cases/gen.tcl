@@ -174,7 +174,9 @@ proc gen::osc {path args} {
 }
 
 # segments are {level-ua frequency} pairs, each 30 ns with a 0.5 ns ramp into it
-proc gen::staircase {path segments {seed 9}} {
+# shifts gives the probe levels' change per unit of injection, in V:
+# amplitude (differential tank), s, t and g (both halves alike)
+proc gen::staircase {path segments {seed 9} {shifts {amplitude 0 s 0 t 0 g 0}}} {
     variable pi
     set length 30e-9
     set ramp 0.5e-9
@@ -182,6 +184,9 @@ proc gen::staircase {path segments {seed 9}} {
     set inj {}
     set p {}
     set n {}
+    foreach node {s t g} {
+        set probe($node) {}
+    }
     set phase 0.0
     set index 0
     set start 0.0
@@ -200,12 +205,24 @@ proc gen::staircase {path segments {seed 9}} {
         set phase [expr {$phase + 2.0 * $pi * $f * ($x - $tp)}]
         set tp $x
         set into [expr {$x - $start}]
-        lappend inj [expr {$into < $ramp ? $previous + ($level - $previous) * $into / $ramp : $level}]
-        set swing [expr {0.5 * sin($phase)}]
+        set now [expr {$into < $ramp ? $previous + ($level - $previous) * $into / $ramp : $level}]
+        lappend inj $now
+        set swing [expr {(0.5 + 0.5 * [dict get $shifts amplitude] * $now) * sin($phase)}]
         lappend p [expr {1.8 + $swing}]
         lappend n [expr {1.8 - $swing}]
+        foreach node {s t g} base {0.6 0.02 1.0} {
+            lappend probe($node) [expr {$base + [dict get $shifts $node] * $now}]
+        }
     }
-    gen::raw $path {Transient Analysis} {time v(tank_p) v(tank_n) v(inj)} [list $t $p $n $inj]
+    set names {time v(tank_p) v(tank_n) v(inj)}
+    set vectors [list $t $p $n $inj]
+    foreach node {s t g} {
+        foreach half {p n} {
+            lappend names v(xdut.xcore.${node}_$half)
+            lappend vectors $probe($node)
+        }
+    }
+    gen::raw $path {Transient Analysis} $names $vectors
 }
 
 proc gen::steps {f0 slope {drift {0 60e3 -40e3 20e3 0}}} {
