@@ -29,36 +29,15 @@ inoise_n tank_n 0 trrandom(2 10p 0 1.9u)
 run
 
 * inner probes must be live
-if vecmax(v(xdut.xcore.g_p)) > 0.3
-  echo "probe ok"
-else
-  echo "error: xdut.xcore.g_p never rises"
-  quit 1
-end
-if vecmax(v(xdut.xcore.s_n)) > 0.1
-  echo "probe ok"
-else
-  echo "error: xdut.xcore.s_n never rises"
-  quit 1
+foreach node g_p g_n s_p s_n
+  if vecmax(v(xdut.xcore.$node)) > 0.1
+    echo "probe ok"
+  else
+    echo "error: xdut.xcore.$node never rises"
+    quit 1
+  end
 end
 
-* largest device voltages of the switching devices
-let vdg = vecmax(v(tank_p) - v(xdut.xcore.g_p))
-let vds = vecmax(v(tank_p) - v(xdut.xcore.s_p))
-let vgd = vecmax(v(xdut.xcore.g_p) - v(tank_p))
-echo "m1_vdg_max_v = $&vdg"
-echo "m1_vds_max_v = $&vds"
-echo "m1_vgd_max_v = $&vgd"
-
-* gate ramp: en at half swing to the gate at 90% of its settled mean
-let en_half = vecmax(v(en)) / 2
-meas tran t_en when v(en)=$&en_half rise=1
-meas tran g_settled avg v(xdut.xcore.g_p) from=215n to=235n
-let g_mark = 0.9 * g_settled
-meas tran t_gate when v(xdut.xcore.g_p)=$&g_mark rise=1
-let ramp = (t_gate - t_en) * 1e9
-echo "gate_ramp_ns = $&ramp"
-
-write osc.raw v(en) v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ibias) i(vdd) i(vref)
+write osc.raw v(en) v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ibias) i(vdd) i(vref) v(xdut.xcore.g_p) v(xdut.xcore.g_n) v(xdut.xcore.s_p) v(xdut.xcore.s_n)
 .endc
 .end

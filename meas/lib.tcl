@@ -540,6 +540,35 @@ proc osc::settled {t p n {window 10e-9} {end {}}} {
         differential $last
 }
 
+# gate ramp: the first time after start that v reaches fraction of its mean over the window
+proc osc::ramp {t v start t0 t1 {fraction 0.9}} {
+    set level [expr {$fraction * [osc::mean $t $v $t0 $t1]}]
+    lassign [osc::slice $t $v $start [lindex $t end]] ts vs
+    if {[llength $ts] < 2} {
+        error "no samples after [format %g $start] s"
+    }
+    if {[catch {osc::rise $ts $vs $level} crossing]} {
+        error [format "gate never reaches %.4g V after %g s" $level $start]
+    }
+    return $crossing
+}
+
+# largest a - b from t0 to the end of the record
+proc osc::largest {t a b t0} {
+    lassign [osc::span $t $t0 [lindex $t end]] first last
+    if {$last < $first} {
+        error "no samples after [format %g $t0] s"
+    }
+    set best {}
+    foreach x [lrange $a $first $last] y [lrange $b $first $last] {
+        set value [expr {$x - $y}]
+        if {$best eq {} || $value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
 # worst-case picks
 
 proc pick::min {values} {
@@ -602,6 +631,16 @@ proc noise::leeson {offset f0 ql power factor corner {temperature 300.0}} {
     expr {10.0 * log10(2.0 * $factor * $k * $temperature / $power
         * (1.0 + ($f0 / (2.0 * $ql * $offset)) ** 2)
         * (1.0 + $corner / $offset))}
+}
+
+# ratio of two noise densities in dB of power, reference over device
+proc noise::ratio {reference device} {
+    foreach value [list $reference $device] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "noise density \"$value\" is not a positive number"
+        }
+    }
+    expr {10.0 * log10(double($reference) / $device)}
 }
 
 # ccnf staircase
@@ -732,6 +771,10 @@ proc loop::analyse {freqs free held} {
         set angle [expr {atan2($im, $re) * 180.0 / $pi}]
         if {$previous ne {}} {
             set angle [expr {$angle - 360.0 * round(($angle - $previous) / 360.0)}]
+        } elseif {$angle > 0} {
+            # a negative real T can land on +180 or -180; start below zero so that a lag past
+            # the start reads as a lost margin and never as a margin of more than 180 deg
+            set angle [expr {$angle - 360.0}]
         }
         lappend phases $angle
         set previous $angle

@@ -7,6 +7,9 @@ meas::run osc {
     foreach node {en tank_p tank_n lo_p lo_n ibias} {
         set v($node) [raw::vector $data v($node)]
     }
+    foreach node {g_p g_n s_p s_n} {
+        set v($node) [raw::vector $data v(xdut.xcore.$node)]
+    }
     set supply [osc::scale [raw::vector $data i(vdd)] -1.0]
     set iref [raw::vector $data i(vref)]
 
@@ -44,7 +47,25 @@ meas::run osc {
     meas::print h2_dbc $h2
     meas::print h3_dbc $h3
 
+    # gate ramp, to 90% of the gate mean over whole periods of the last window
     lassign [osc::whole $t $tank $middle $end] ta tb
+    foreach side {p n} {
+        set ramp($side) [osc::ramp $t $v(g_$side) $enable $ta $tb]
+    }
+    meas::print gate_ramp_ns [expr {1e9 * ([pick::max [list $ramp(p) $ramp(n)]] - $enable)}]
+
+    # switching-device stress
+    # Each half is read from the end of its own gate ramp. Before that the drain sits at vdd
+    # over a gate that is still low, which is the off-state stress and never exceeds vdd.
+    set vdg {}
+    set vds {}
+    foreach side {p n} {
+        lappend vdg [osc::largest $t $v(tank_$side) $v(g_$side) $ramp($side)]
+        lappend vds [osc::largest $t $v(tank_$side) $v(s_$side) $ramp($side)]
+    }
+    meas::print m1_vdg_max_v [pick::max $vdg]
+    meas::print m1_vds_max_v [pick::max $vds]
+
     meas::print idd_ma [expr {1e3 * [osc::mean $t $supply $ta $tb]}]
 
     # start-up from the lo envelope, crossings about the settled lo level

@@ -51,7 +51,39 @@ test osc-e2e-6 {osc start-up within one period} -body {
 test osc-e2e-7 {osc prints exactly its figures} -body {
     lsort [dict keys [dict get $run figures]]
 } -result [lsort {idd_off_ua ibias_off_v iref_ua en_ns freq_ghz tank_amp_v tank_phase_deg lo_vpp
-    h2_dbc h3_dbc idd_ma startup_ns}]
+    h2_dbc h3_dbc gate_ramp_ns m1_vdg_max_v m1_vds_max_v idd_ma startup_ns}]
+
+# both gates rise with 4 ns from en at 5 ns, so 90% is reached 4 ln 10 ns after 5 ns and
+# 4 ln 10 - 0.05 ns after en crosses half vdd; the drain-gate peak is vdd - 1.0 V plus
+# 1.45 times the 0.6 V tank, and the drain-source peak vdd - 0.5 V plus 0.6 times it
+test osc-e2e-13 {osc gate ramp and switching-device peaks} -body {
+    gen::all [gen::figure $run gate_ramp_ns [expr {4.0 * log(10) - 0.05}] 0.1] \
+        [gen::figure $run m1_vdg_max_v 1.67 1e-3] [gen::figure $run m1_vds_max_v 1.66 1e-3]
+} -result ok
+
+# the slower gate carries a few mV of tank ripple through its 90% level, hence 0.3 ns
+foreach {case options} {
+    p-worse {share_p 0.45 share_n 0.25 tau_p 6e-9 tau_n 4e-9}
+    n-worse {share_p 0.25 share_n 0.45 tau_p 4e-9 tau_n 6e-9}
+} {
+    test osc-e2e-$case "osc takes the worse half, $case" -body {
+        set other [gen::tempdir]
+        gen::osc [file join $other osc.raw] {*}$options
+        set result [gen::bench osc $other]
+        file delete -force $other
+        gen::all [gen::figure $result gate_ramp_ns [expr {6.0 * log(10) - 0.05}] 0.3] \
+            [gen::figure $result m1_vdg_max_v 1.67 1e-3]
+    } -result ok
+}
+
+test osc-e2e-14 {osc without a gate vector fails} -body {
+    set bad [gen::tempdir]
+    gen::osc [file join $bad osc.raw] drop g_n
+    set result [gen::bench osc $bad]
+    file delete -force $bad
+    list [dict get $result status] [string match "*no vector v(xdut.xcore.g_n)*" [dict get $result err]] \
+        [dict get $result out]
+} -result {1 1 {}}
 
 test osc-e2e-8 {osc refuses a decaying oscillation after the off-state figures} -body {
     set bad [gen::tempdir]
@@ -270,29 +302,76 @@ proc noisefile {dir text} {
     close $channel
 }
 
-test noise-e2e-1 {noise prints both offsets and the estimate flag} -body {
+# ccnf fields as in pick.test, held fields with twice the noise factor (+3.0103 dB) and
+# four times the 10 kHz density (+6.0206 dB)
+proc noisetext {args} {
+    set fields [dict merge {f0_hz 2.440000e+09 ql 10 ps_w 1e-3 s_10k_a2hz 2e-21 f_noise 2
+        fc_hz 1e5 s_10k_held_a2hz 8e-21 f_noise_held 4 fc_held_hz 1e5} $args]
+    set text {}
+    dict for {name value} $fields {
+        if {$value ne "-"} {
+            append text "$name $value\n"
+        }
+    }
+    return $text
+}
+
+proc noiserun {text} {
     set dir [gen::tempdir]
-    noisefile $dir "f0_hz 2.440000e+09\nql 10\nps_w 1e-3\nf_noise 2\nfc_hz 1e5\n"
+    noisefile $dir $text
     set run [gen::bench noise $dir]
     file delete -force $dir
+    return $run
+}
+
+test noise-e2e-1 {noise prints both offsets for both cores and the estimate flag} -body {
+    set run [noiserun [noisetext]]
     gen::all [gen::near [dict get $run status] 0 0] [gen::figure $run pn_1mhz_dbchz -125.666 0.01] \
-        [gen::figure $run pn_10khz_dbchz -75.666 0.01] [gen::figure $run estimate 1 0]
+        [gen::figure $run pn_10khz_dbchz -75.666 0.01] \
+        [gen::figure $run pn_1mhz_held_dbchz -122.656 0.01] \
+        [gen::figure $run pn_10khz_held_dbchz -72.656 0.01] [gen::figure $run estimate 1 0]
 } -result ok
 
-test noise-e2e-2 {noise with a field missing fails} -body {
-    set dir [gen::tempdir]
-    noisefile $dir "f0_hz 2.44e9\nql 10\nps_w 1e-3\nfc_hz 1e5\n"
-    set run [gen::bench noise $dir]
-    file delete -force $dir
+test noise-e2e-2 {noise ratio of held over ccnf in both orders} -body {
+    set run [noiserun [noisetext]]
+    set swapped [noiserun [noisetext s_10k_a2hz 8e-21 s_10k_held_a2hz 2e-21]]
+    gen::all [gen::figure $run ccnf_noise_db 6.0206 1e-3] [gen::figure $swapped ccnf_noise_db -6.0206 1e-3]
+} -result ok
+
+test noise-e2e-3 {noise prints exactly its figures} -body {
+    lsort [dict keys [dict get [noiserun [noisetext]] figures]]
+} -result [lsort {pn_1mhz_dbchz pn_10khz_dbchz pn_1mhz_held_dbchz pn_10khz_held_dbchz ccnf_noise_db estimate}]
+
+test noise-e2e-4 {noise with a field missing fails} -body {
+    set run [noiserun [noisetext f_noise -]]
     list [dict get $run status] [dict get $run out] [dict get $run err]
 } -result {1 {} {noise: noise.txt: no f_noise}}
 
-test noise-e2e-3 {noise with a field that is not a number fails} -body {
-    set dir [gen::tempdir]
-    noisefile $dir "f0_hz 2.44e9\nql ten\nps_w 1e-3\nf_noise 2\nfc_hz 1e5\n"
-    set run [gen::bench noise $dir]
-    file delete -force $dir
+test noise-e2e-5 {noise without the held density fails} -body {
+    set run [noiserun [noisetext s_10k_held_a2hz -]]
+    list [dict get $run status] [dict get $run out] [dict get $run err]
+} -result {1 {} {noise: noise.txt: no s_10k_held_a2hz}}
+
+test noise-e2e-6 {noise with a field that is not a number fails} -body {
+    set run [noiserun [noisetext ql ten]]
     list [dict get $run status] [dict get $run out] [dict get $run err]
 } -result {1 {} {noise: noise.txt: ql "ten" is not a number}}
+
+test noise-e2e-7 {noise with a garbled density fails} -body {
+    set run [noiserun [noisetext s_10k_a2hz 2e-21x]]
+    list [dict get $run status] [dict get $run out] [dict get $run err]
+} -result {1 {} {noise: noise.txt: s_10k_a2hz "2e-21x" is not a number}}
+
+test noise-e2e-8 {noise with a zero density fails} -body {
+    set run [noiserun [noisetext s_10k_a2hz 0]]
+    list [dict get $run status] [dict get $run out] [dict get $run err]
+} -result {1 {} {noise: noise.txt: s_10k_a2hz 0 is not positive}}
+
+test noise-e2e-9 {noise without its file fails} -body {
+    set dir [gen::tempdir]
+    set run [gen::bench noise $dir]
+    file delete -force $dir
+    list [dict get $run status] [dict get $run out] [string match "noise: missing file*" [dict get $run err]]
+} -result {1 {} 1}
 
 cleanupTests

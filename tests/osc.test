@@ -124,4 +124,30 @@ test osc-3.6 {fewer than two periods fails} -body {
     osc::frequency $t $d 30e-9 30.5e-9
 } -returnCodes error -match glob -result {fewer than two whole periods}
 
+# gate ramp and device peaks
+
+# 1.2 (1 - exp(-(t - 2 ns) / 3 ns)) reaches 90% of its end value 3 ln 10 ns after 2 ns
+test osc-4.1 {gate ramp of an exponential rise} -body {
+    set gate [lmap x $t {expr {$x < 2e-9 ? 0.0 : 1.2 * (1.0 - exp(-($x - 2e-9) / 3e-9))}}]
+    gen::near [osc::ramp $t $gate 1e-9 30e-9 40e-9] [expr {2e-9 + 3e-9 * log(10)}] 2e-12
+} -result ok
+
+test osc-4.2 {gate that never reaches 90% after the start fails} -body {
+    set gate [lmap x $t {expr {$x < 20e-9 ? 1.0 : 0.5}}]
+    osc::ramp $t $gate 25e-9 30e-9 40e-9
+} -returnCodes error -match glob -result {gate never reaches*}
+
+# the sides swing 0.5 V about 1.8 V, the gate 0.2 V about 1.0 V in antiphase, so the
+# drain-gate peak is 0.8 + 0.7 V; a spike near 2 ns, before the window, must not count
+test osc-4.3 {largest drain-gate voltage from the window start} -body {
+    set gate [lmap x $t w $sine {expr {1.0 - 0.4 * $w}}]
+    set spiked [lreplace $p 1000 1000 4.0]
+    gen::all [gen::near [osc::largest $t $spiked $gate 10e-9] 1.5 1e-3] \
+        [gen::near [expr {[osc::largest $t $spiked $gate 0.0] > 1.9}] 1 0]
+} -result ok
+
+test osc-4.4 {largest difference with nothing after the start fails} -body {
+    osc::largest $t $p $n 41e-9
+} -returnCodes error -match glob -result {no samples after*}
+
 cleanupTests

@@ -57,6 +57,15 @@ test leeson-1.2 {leeson at 10 kHz against the hand value} -body {
     gen::near [noise::leeson 1e4 2.44e9 10 1e-3 2 1e5] -75.666 0.01
 } -result ok
 
+test noise-1.1 {noise ratio in dB of power, both orders} -body {
+    gen::all [gen::near [noise::ratio 8e-21 2e-21] 6.0206 1e-4] \
+        [gen::near [noise::ratio 2e-21 8e-21] -6.0206 1e-4]
+} -result ok
+
+test noise-1.2 {noise ratio of a non-positive density fails} -body {
+    list [catch {noise::ratio 8e-21 0} a] [catch {noise::ratio -1e-21 2e-21} b] [catch {noise::ratio 8e-21 nan} c]
+} -result {1 1 1}
+
 # ccnf site figures
 
 test ccnf-1.1 {site suppression from held and free slopes} -body {
@@ -103,6 +112,12 @@ test loop-1.1 {two-pole loop margin within 1 degree} -body {
     set result [loop::analyse {*}[twopole 100.0 [expr {1e8 / sqrt(4999)}] 1e8 1e10]]
     gen::all [gen::near [dict get $result margin] 45.81 1.0] \
         [gen::near [dict get $result crossover] 1e8 1e6] [gen::near [dict get $result dc] 40.0 0.01]
+} -result ok
+
+# the same loop with its sign turned: T starts at +180 deg and falls, a positive feedback
+test loop-1.4 {loop of the wrong sign reads a negative margin} -body {
+    set result [loop::analyse {*}[twopole -100.0 [expr {1e8 / sqrt(4999)}] 1e8 1e10]]
+    gen::near [dict get $result margin] -134.19 1.0
 } -result ok
 
 test loop-1.2 {loop gain below 1 at the lowest frequency fails} -body {

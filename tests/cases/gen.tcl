@@ -148,7 +148,8 @@ proc gen::tank {path f {amplitude 0.5} {length 30e-9} {step 4e-12} {seed 3}} {
 proc gen::osc {path args} {
     variable pi
     set options [dict merge {vdd 1.8 f 2.437e9 tank 0.6 lo 0.4 middle 40e-9 width 5e-9
-        length 100e-9 enable 5e-9 decay 0 format binary} $args]
+        length 100e-9 enable 5e-9 decay 0 format binary gate 1.0 source 0.5 divider 0.4
+        share_p 0.45 share_n 0.45 tau_p 4e-9 tau_n 4e-9 drop {}} $args]
     dict with options {}
     set harmonics [list 2 0.0316228 0.7 3 0.0562341 1.9]
 
@@ -167,10 +168,26 @@ proc gen::osc {path args} {
             : -(200.35e-6 + 8e-3 * $e + 2e-3 * $e * sin(4.0 * $pi * $f * $x + 0.3))}
     }]
     set iref [lrepeat [llength $t] 200e-6]
-    gen::raw $path {Transient Analysis} \
-        {time v(en) v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ibias) vdd#branch i(vref)} \
-        [list $t $en [gen::offset $swing $vdd] [gen::offset $swing $vdd -1.0] \
-            [gen::offset $out 0.9 0.5] [gen::offset $out 0.9 -0.5] $ibias $supply $iref] $format
+
+    # each gate rises exponentially from en and carries its share of the opposite tank swing
+    foreach side {p n} sign {1.0 -1.0} {
+        set tau [set tau_$side]
+        set share [set share_$side]
+        set ramp [lmap x $t {expr {$x < $enable ? 0.0 : 1.0 - exp(-($x - $enable) / $tau)}}]
+        set node(g_$side) [lmap r $ramp w $swing {expr {$gate * $r - $sign * $share * $w}}]
+        set node(s_$side) [lmap r $ramp w $swing {expr {$source * $r + $sign * $divider * $w}}]
+    }
+
+    set names {time v(en) v(tank_p) v(tank_n) v(lo_p) v(lo_n) v(ibias) vdd#branch i(vref)}
+    set vectors [list $t $en [gen::offset $swing $vdd] [gen::offset $swing $vdd -1.0] \
+        [gen::offset $out 0.9 0.5] [gen::offset $out 0.9 -0.5] $ibias $supply $iref]
+    foreach name {g_p g_n s_p s_n} {
+        if {$name ni $drop} {
+            lappend names v(xdut.xcore.$name)
+            lappend vectors $node($name)
+        }
+    }
+    gen::raw $path {Transient Analysis} $names $vectors $format
 }
 
 # segments are {level-ua frequency} pairs, each 30 ns with a 0.5 ns ramp into it
