@@ -48,23 +48,7 @@ inoise_n tank_n 0 trrandom(2 10p 0 1.9u)
 * settled carrier
 save v(tank_p) v(tank_n)
 run
-let vdiff = v(tank_p) - v(tank_n)
-meas tran t_first when vdiff=0 rise=200
-meas tran t_last when vdiff=0 rise=240
-let f0 = 40 / (t_last - t_first)
-meas tran amp_pp pp vdiff from=110n to=130n
-let amp = amp_pp / 2
-
-* tank loss, line to line: 4 nH and 6.132 ohm in series
-let w0 = 2 * pi * f0
-let gll = 6.132 / (6.132^2 + (w0 * 4n)^2)
-let ql = 1 / (w0 * 4n * gll)
-let ps = amp^2 * gll / 2
-set f0 = $&f0
-set gll = $&gll
-echo "f0_hz $&f0" > noise.txt
-echo "ql $&ql" >> noise.txt
-echo "ps_w $&ps" >> noise.txt
+write noise_carrier.raw v(tank_p) v(tank_n)
 
 * noise current of the ip into the tank, line to line, with ccnf and then held
 alterparam rcoil = 1e9
@@ -90,6 +74,7 @@ foreach held 0 1
     set vgp = $&vg
     let vg = v(xdut.xcore.g_n)
     set vgn = $&vg
+    set rawfile = "noise_ccnf.raw"
   else
     let moved = abs(v(xdut.xcore.g_p) - $vgp) + abs(v(xdut.xcore.g_n) - $vgn)
     if moved < 1m
@@ -98,37 +83,11 @@ foreach held 0 1
       echo "error: the hold moved the gate operating point"
       quit 1
     end
+    set rawfile = "noise_held.raw"
   end
   noise v(tank_p, tank_n) vnoise_in dec 20 1k 10g
   setplot previous
-  let sll = onoise_spectrum^2 / 4
-
-  * 10 kHz is a point of the sweep
-  let at_10k = (frequency gt 9.99k) * (frequency lt 10.01k)
-  if mean(at_10k) * length(at_10k) = 1
-    echo "grid ok"
-  else
-    echo "error: 10 kHz is not a point of the noise sweep"
-    quit 1
-  end
-  let s_10k = mean(sll * at_10k) * length(at_10k)
-
-  let near = (frequency gt 0.9 * $f0) * (frequency lt 1.1 * $f0)
-  let s_f0 = mean(sll * near) / mean(near)
-  let fnoise = 1 + s_f0 / (4 * 1.380649e-23 * 300 * $gll)
-  let flicker = (sll gt 2 * s_f0) * (frequency lt $f0 / 10)
-  let fc = vecmax(frequency * flicker)
-  if fc < 1k
-    let fc = 1k
-  end
-  if $held = 0
-    set suffix = ""
-  else
-    set suffix = "_held"
-  end
-  echo "s_10k{$suffix}_a2hz $&s_10k" >> noise.txt
-  echo "f_noise{$suffix} $&fnoise" >> noise.txt
-  echo "fc{$suffix}_hz $&fc" >> noise.txt
+  write $rawfile onoise_spectrum
 end
 .endc
 .end

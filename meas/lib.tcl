@@ -633,6 +633,54 @@ proc noise::leeson {offset f0 ql power factor corner {temperature 300.0}} {
         * (1.0 + $corner / $offset))}
 }
 
+# coil loss line to line (4 nH, 6.132 ohm in series) and its q at f0
+proc noise::tank {f0} {
+    set x [expr {2.0 * acos(-1) * $f0 * 4e-9}]
+    set conductance [expr {6.132 / (6.132 ** 2 + $x ** 2)}]
+    dict create gll $conductance ql [expr {1.0 / ($x * $conductance)}]
+}
+
+# log-log interpolation of a spectrum at f
+proc noise::at {freqs values f} {
+    if {[llength $freqs] < 2 || $f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error [format "%g Hz is outside the noise sweep" $f]
+    }
+    foreach value $values {
+        if {$value <= 0} {
+            error "noise density $value is not positive"
+        }
+    }
+    expr {exp([osc::at [lmap x $freqs {expr {log($x)}}] [lmap x $values {expr {log($x)}}] [expr {log($f)}]])}
+}
+
+# line-to-line current density from the output noise across the two 1 ohm shunts, its value at
+# 10 kHz, the noise factor against the coil loss near f0, and the highest frequency below f0/10
+# where it exceeds twice the carrier-band level (at least 1 kHz), taken as the flicker corner
+proc noise::spectrum {freqs onoise f0 gll {temperature 300.0}} {
+    if {[llength $freqs] != [llength $onoise] || [llength $freqs] < 2} {
+        error "noise spectrum is empty or its vectors differ in length"
+    }
+    set density [lmap v $onoise {expr {$v * $v / 4.0}}]
+    set near {}
+    foreach f $freqs s $density {
+        if {$f > 0.9 * $f0 && $f < 1.1 * $f0} {
+            lappend near $s
+        }
+    }
+    if {[llength $near] == 0} {
+        error [format "no noise point within 10%% of %g Hz" $f0]
+    }
+    set carrier [expr {[tcl::mathop::+ {*}$near] / [llength $near]}]
+    set corner 1e3
+    foreach f $freqs s $density {
+        if {$f < 0.1 * $f0 && $s > 2.0 * $carrier && $f > $corner} {
+            set corner $f
+        }
+    }
+    dict create s_10k [noise::at $freqs $density 1e4] \
+        factor [expr {1.0 + $carrier / (4.0 * 1.380649e-23 * $temperature * $gll)}] corner $corner
+}
+
 # ratio of two noise densities in dB of power, reference over device
 proc noise::ratio {reference device} {
     foreach value [list $reference $device] {

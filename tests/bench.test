@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
+source [file join $tests cases gen_core_noise.tcl]
 source [file join [file dirname $tests] meas lib.tcl]
 
 # osc
@@ -294,84 +295,75 @@ test negres-e2e-missing {negres with a file missing prints no smallest ratio} -b
     list [dict get $run status] [dict exists $run figures ratio] [dict exists $run figures ratio_b0_v0.2]
 } -result {1 0 1}
 
-# noise, the hand-worked case of pick.test
+# noise: spectra a (1 + 100 kHz / f) on the sweep's dec 20 grid from 1 kHz, with a at
+# 4 k 300 K gll for the ccnf core and three times that held, so the noise factors are 2 and 4,
+# the corner is the grid point below 100 kHz (89.125 kHz) and held over ccnf is 4.7712 dB
 
-proc noisefile {dir text} {
-    set channel [open [file join $dir noise.txt] w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set dir [gen::tempdir]
+gen::noisefiles $dir
+set run [gen::bench noise $dir]
 
-# ccnf fields as in pick.test, held fields with twice the noise factor (+3.0103 dB) and
-# four times the 10 kHz density (+6.0206 dB)
-proc noisetext {args} {
-    set fields [dict merge {f0_hz 2.440000e+09 ql 10 ps_w 1e-3 s_10k_a2hz 2e-21 f_noise 2
-        fc_hz 1e5 s_10k_held_a2hz 8e-21 f_noise_held 4 fc_held_hz 1e5} $args]
-    set text {}
-    dict for {name value} $fields {
-        if {$value ne "-"} {
-            append text "$name $value\n"
-        }
-    }
-    return $text
-}
-
-proc noiserun {text} {
-    set dir [gen::tempdir]
-    noisefile $dir $text
-    set run [gen::bench noise $dir]
-    file delete -force $dir
-    return $run
-}
-
-test noise-e2e-1 {noise prints both offsets for both cores and the estimate flag} -body {
-    set run [noiserun [noisetext]]
-    gen::all [gen::near [dict get $run status] 0 0] [gen::figure $run pn_1mhz_dbchz -125.666 0.01] \
-        [gen::figure $run pn_10khz_dbchz -75.666 0.01] \
-        [gen::figure $run pn_1mhz_held_dbchz -122.656 0.01] \
-        [gen::figure $run pn_10khz_held_dbchz -72.656 0.01] [gen::figure $run estimate 1 0]
+test noise-e2e-1 {noise estimates for both cores} -body {
+    gen::all [gen::near [dict get $run status] 0 0] \
+        [gen::figure $run pn_1mhz_dbchz -124.866 0.05] [gen::figure $run pn_10khz_dbchz -75.275 0.05] \
+        [gen::figure $run pn_1mhz_held_dbchz -121.856 0.05] \
+        [gen::figure $run pn_10khz_held_dbchz -72.265 0.05] [gen::figure $run estimate 1 0]
 } -result ok
 
 test noise-e2e-2 {noise ratio of held over ccnf in both orders} -body {
-    set run [noiserun [noisetext]]
-    set swapped [noiserun [noisetext s_10k_a2hz 8e-21 s_10k_held_a2hz 2e-21]]
-    gen::all [gen::figure $run ccnf_noise_db 6.0206 1e-3] [gen::figure $swapped ccnf_noise_db -6.0206 1e-3]
+    set other [gen::tempdir]
+    gen::noisefiles $other ccnf 8.02431e-23 held 2.67477e-23
+    set swapped [gen::bench noise $other]
+    file delete -force $other
+    gen::all [gen::figure $run ccnf_noise_db 4.7712 1e-3] [gen::figure $swapped ccnf_noise_db -4.7712 1e-3]
 } -result ok
 
 test noise-e2e-3 {noise prints exactly its figures} -body {
-    lsort [dict keys [dict get [noiserun [noisetext]] figures]]
+    lsort [dict keys [dict get $run figures]]
 } -result [lsort {pn_1mhz_dbchz pn_10khz_dbchz pn_1mhz_held_dbchz pn_10khz_held_dbchz ccnf_noise_db estimate}]
 
-test noise-e2e-4 {noise with a field missing fails} -body {
-    set run [noiserun [noisetext f_noise -]]
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: no f_noise}}
+file delete -force $dir
 
-test noise-e2e-5 {noise without the held density fails} -body {
-    set run [noiserun [noisetext s_10k_held_a2hz -]]
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: no s_10k_held_a2hz}}
+foreach {case drop message} {
+    carrier carrier {noise: missing file*noise_carrier.raw}
+    held held {noise: missing file*noise_held.raw}
+} {
+    test noise-e2e-missing-$case "noise without its $case file fails" -body {
+        set bad [gen::tempdir]
+        gen::noisefiles $bad drop $drop
+        set result [gen::bench noise $bad]
+        file delete -force $bad
+        list [dict get $result status] [dict get $result out] [string match $message [dict get $result err]]
+    } -result {1 {} 1}
+}
 
-test noise-e2e-6 {noise with a field that is not a number fails} -body {
-    set run [noiserun [noisetext ql ten]]
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: ql "ten" is not a number}}
+test noise-e2e-4 {noise with a truncated spectrum fails} -body {
+    set bad [gen::tempdir]
+    gen::noisefiles $bad
+    set path [file join $bad noise_ccnf.raw]
+    set data [gen::bytes $path]
+    gen::store $path [string range $data 0 end-100]
+    set result [gen::bench noise $bad]
+    file delete -force $bad
+    list [dict get $result status] [dict get $result out] [string match "*truncated*" [dict get $result err]]
+} -result {1 {} 1}
 
-test noise-e2e-7 {noise with a garbled density fails} -body {
-    set run [noiserun [noisetext s_10k_a2hz 2e-21x]]
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: s_10k_a2hz "2e-21x" is not a number}}
+test noise-e2e-5 {noise with a spectrum that starts above 10 kHz fails} -body {
+    set bad [gen::tempdir]
+    gen::noisefiles $bad
+    gen::spectrum [file join $bad noise_held.raw] 8.02431e-23 1e5 2e4 1e10
+    set result [gen::bench noise $bad]
+    file delete -force $bad
+    list [dict get $result status] [string match "*outside the noise sweep*" [dict get $result err]] \
+        [dict exists $result figures ccnf_noise_db]
+} -result {1 1 0}
 
-test noise-e2e-8 {noise with a zero density fails} -body {
-    set run [noiserun [noisetext s_10k_a2hz 0]]
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: s_10k_a2hz 0 is not positive}}
-
-test noise-e2e-9 {noise without its file fails} -body {
-    set dir [gen::tempdir]
-    set run [gen::bench noise $dir]
-    file delete -force $dir
-    list [dict get $run status] [dict get $run out] [string match "noise: missing file*" [dict get $run err]]
+test noise-e2e-6 {noise over a dead carrier fails} -body {
+    set bad [gen::tempdir]
+    gen::noisefiles $bad amplitude 0.01
+    set result [gen::bench noise $bad]
+    file delete -force $bad
+    list [dict get $result status] [dict get $result out] [string match "noise: not settled*" [dict get $result err]]
 } -result {1 {} 1}
 
 cleanupTests

@@ -57,6 +57,21 @@ test leeson-1.2 {leeson at 10 kHz against the hand value} -body {
     gen::near [noise::leeson 1e4 2.44e9 10 1e-3 2 1e5] -75.666 0.01
 } -result ok
 
+# 2 pi 2.44 GHz 4 nH = 61.324 ohm, so gll = 6.132 / (6.132^2 + 61.324^2) = 1.61444 mS
+# and ql = 1 / (61.324 ohm 1.61444 mS) = 10.1006
+test noise-1.3 {coil loss and q at 2.44 GHz} -body {
+    set tank [noise::tank 2.44e9]
+    gen::all [gen::near [dict get $tank gll] 1.61444e-3 1e-8] [gen::near [dict get $tank ql] 10.1006 1e-3]
+} -result ok
+
+# a power law is exact under log-log interpolation
+test noise-1.4 {density between sweep points and outside the sweep} -body {
+    set freqs {1e3 1e4 1e5}
+    set values {1e-18 1e-19 1e-20}
+    list [gen::near [noise::at $freqs $values 3e3] [expr {1e-18 / 3.0}] 1e-24] \
+        [catch {noise::at $freqs $values 2e5}]
+} -result {ok 1}
+
 test noise-1.1 {noise ratio in dB of power, both orders} -body {
     gen::all [gen::near [noise::ratio 8e-21 2e-21] 6.0206 1e-4] \
         [gen::near [noise::ratio 2e-21 8e-21] -6.0206 1e-4]
