@@ -540,6 +540,35 @@ proc osc::settled {t p n {window 10e-9} {end {}}} {
         differential $last
 }
 
+# gate ramp: the first time after start that v reaches fraction of its mean over the window
+proc osc::ramp {t v start t0 t1 {fraction 0.9}} {
+    set level [expr {$fraction * [osc::mean $t $v $t0 $t1]}]
+    lassign [osc::slice $t $v $start [lindex $t end]] ts vs
+    if {[llength $ts] < 2} {
+        error "no samples after [format %g $start] s"
+    }
+    if {[catch {osc::rise $ts $vs $level} crossing]} {
+        error [format "gate never reaches %.4g V after %g s" $level $start]
+    }
+    return $crossing
+}
+
+# largest a - b from t0 to the end of the record
+proc osc::largest {t a b t0} {
+    lassign [osc::span $t $t0 [lindex $t end]] first last
+    if {$last < $first} {
+        error "no samples after [format %g $t0] s"
+    }
+    set best {}
+    foreach x [lrange $a $first $last] y [lrange $b $first $last] {
+        set value [expr {$x - $y}]
+        if {$best eq {} || $value > $best} {
+            set best $value
+        }
+    }
+    return $best
+}
+
 # worst-case picks
 
 proc pick::min {values} {
@@ -602,6 +631,64 @@ proc noise::leeson {offset f0 ql power factor corner {temperature 300.0}} {
     expr {10.0 * log10(2.0 * $factor * $k * $temperature / $power
         * (1.0 + ($f0 / (2.0 * $ql * $offset)) ** 2)
         * (1.0 + $corner / $offset))}
+}
+
+# coil loss line to line (4 nH, 6.132 ohm in series) and its q at f0
+proc noise::tank {f0} {
+    set x [expr {2.0 * acos(-1) * $f0 * 4e-9}]
+    set conductance [expr {6.132 / (6.132 ** 2 + $x ** 2)}]
+    dict create gll $conductance ql [expr {1.0 / ($x * $conductance)}]
+}
+
+# log-log interpolation of a spectrum at f
+proc noise::at {freqs values f} {
+    if {[llength $freqs] < 2 || $f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error [format "%g Hz is outside the noise sweep" $f]
+    }
+    foreach value $values {
+        if {$value <= 0} {
+            error "noise density $value is not positive"
+        }
+    }
+    expr {exp([osc::at [lmap x $freqs {expr {log($x)}}] [lmap x $values {expr {log($x)}}] [expr {log($f)}]])}
+}
+
+# line-to-line current density from the output noise across the two 1 ohm shunts, its value at
+# 10 kHz, the noise factor against the coil loss near f0, and the highest frequency below f0/10
+# where it exceeds twice the carrier-band level (at least 1 kHz), taken as the flicker corner
+proc noise::spectrum {freqs onoise f0 gll {temperature 300.0}} {
+    if {[llength $freqs] != [llength $onoise] || [llength $freqs] < 2} {
+        error "noise spectrum is empty or its vectors differ in length"
+    }
+    set density [lmap v $onoise {expr {$v * $v / 4.0}}]
+    set near {}
+    foreach f $freqs s $density {
+        if {$f > 0.9 * $f0 && $f < 1.1 * $f0} {
+            lappend near $s
+        }
+    }
+    if {[llength $near] == 0} {
+        error [format "no noise point within 10%% of %g Hz" $f0]
+    }
+    set carrier [expr {[tcl::mathop::+ {*}$near] / [llength $near]}]
+    set corner 1e3
+    foreach f $freqs s $density {
+        if {$f < 0.1 * $f0 && $s > 2.0 * $carrier && $f > $corner} {
+            set corner $f
+        }
+    }
+    dict create s_10k [noise::at $freqs $density 1e4] \
+        factor [expr {1.0 + $carrier / (4.0 * 1.380649e-23 * $temperature * $gll)}] corner $corner
+}
+
+# ratio of two noise densities in dB of power, reference over device
+proc noise::ratio {reference device} {
+    foreach value [list $reference $device] {
+        if {![string is double -strict $value] || $value != $value || $value <= 0} {
+            error "noise density \"$value\" is not a positive number"
+        }
+    }
+    expr {10.0 * log10(double($reference) / $device)}
 }
 
 # ccnf staircase
@@ -757,6 +844,10 @@ proc loop::analyse {freqs free held} {
         set angle [expr {atan2($im, $re) * 180.0 / $pi}]
         if {$previous ne {}} {
             set angle [expr {$angle - 360.0 * round(($angle - $previous) / 360.0)}]
+        } elseif {$angle > 0} {
+            # a negative real T can land on +180 or -180; start below zero so that a lag past
+            # the start reads as a lost margin and never as a margin of more than 180 deg
+            set angle [expr {$angle - 360.0}]
         }
         lappend phases $angle
         set previous $angle

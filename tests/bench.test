@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
+source [file join $tests cases gen_core_noise.tcl]
 source [file join [file dirname $tests] meas lib.tcl]
 
 # osc
@@ -51,7 +52,39 @@ test osc-e2e-6 {osc start-up within one period} -body {
 test osc-e2e-7 {osc prints exactly its figures} -body {
     lsort [dict keys [dict get $run figures]]
 } -result [lsort {idd_off_ua ibias_off_v iref_ua en_ns freq_ghz tank_amp_v tank_phase_deg lo_vpp
-    h2_dbc h3_dbc idd_ma startup_ns}]
+    h2_dbc h3_dbc gate_ramp_ns m1_vdg_max_v m1_vds_max_v idd_ma startup_ns}]
+
+# both gates rise with 4 ns from en at 5 ns, so 90% is reached 4 ln 10 ns after 5 ns and
+# 4 ln 10 - 0.05 ns after en crosses half vdd; the drain-gate peak is vdd - 1.0 V plus
+# 1.45 times the 0.6 V tank, and the drain-source peak vdd - 0.5 V plus 0.6 times it
+test osc-e2e-13 {osc gate ramp and switching-device peaks} -body {
+    gen::all [gen::figure $run gate_ramp_ns [expr {4.0 * log(10) - 0.05}] 0.1] \
+        [gen::figure $run m1_vdg_max_v 1.67 1e-3] [gen::figure $run m1_vds_max_v 1.66 1e-3]
+} -result ok
+
+# the slower gate carries a few mV of tank ripple through its 90% level, hence 0.3 ns
+foreach {case options} {
+    p-worse {share_p 0.45 share_n 0.25 tau_p 6e-9 tau_n 4e-9}
+    n-worse {share_p 0.25 share_n 0.45 tau_p 4e-9 tau_n 6e-9}
+} {
+    test osc-e2e-$case "osc takes the worse half, $case" -body {
+        set other [gen::tempdir]
+        gen::osc [file join $other osc.raw] {*}$options
+        set result [gen::bench osc $other]
+        file delete -force $other
+        gen::all [gen::figure $result gate_ramp_ns [expr {6.0 * log(10) - 0.05}] 0.3] \
+            [gen::figure $result m1_vdg_max_v 1.67 1e-3]
+    } -result ok
+}
+
+test osc-e2e-14 {osc without a gate vector fails} -body {
+    set bad [gen::tempdir]
+    gen::osc [file join $bad osc.raw] drop g_n
+    set result [gen::bench osc $bad]
+    file delete -force $bad
+    list [dict get $result status] [string match "*no vector v(xdut.xcore.g_n)*" [dict get $result err]] \
+        [dict get $result out]
+} -result {1 1 {}}
 
 test osc-e2e-8 {osc refuses a decaying oscillation after the off-state figures} -body {
     set bad [gen::tempdir]
@@ -315,37 +348,75 @@ test negres-e2e-missing {negres with a file missing prints no smallest ratio} -b
     list [dict get $run status] [dict exists $run figures ratio] [dict exists $run figures ratio_b0_v0.2]
 } -result {1 0 1}
 
-# noise, the hand-worked case of pick.test
+# noise: spectra a (1 + 100 kHz / f) on the sweep's dec 20 grid from 1 kHz, with a at
+# 4 k 300 K gll for the ccnf core and three times that held, so the noise factors are 2 and 4,
+# the corner is the grid point below 100 kHz (89.125 kHz) and held over ccnf is 4.7712 dB
 
-proc noisefile {dir text} {
-    set channel [open [file join $dir noise.txt] w]
-    puts -nonewline $channel $text
-    close $channel
-}
+set dir [gen::tempdir]
+gen::noisefiles $dir
+set run [gen::bench noise $dir]
 
-test noise-e2e-1 {noise prints both offsets and the estimate flag} -body {
-    set dir [gen::tempdir]
-    noisefile $dir "f0_hz 2.440000e+09\nql 10\nps_w 1e-3\nf_noise 2\nfc_hz 1e5\n"
-    set run [gen::bench noise $dir]
-    file delete -force $dir
-    gen::all [gen::near [dict get $run status] 0 0] [gen::figure $run pn_1mhz_dbchz -125.666 0.01] \
-        [gen::figure $run pn_10khz_dbchz -75.666 0.01] [gen::figure $run estimate 1 0]
+test noise-e2e-1 {noise estimates for both cores} -body {
+    gen::all [gen::near [dict get $run status] 0 0] \
+        [gen::figure $run pn_1mhz_dbchz -124.866 0.05] [gen::figure $run pn_10khz_dbchz -75.275 0.05] \
+        [gen::figure $run pn_1mhz_held_dbchz -121.856 0.05] \
+        [gen::figure $run pn_10khz_held_dbchz -72.265 0.05] [gen::figure $run estimate 1 0]
 } -result ok
 
-test noise-e2e-2 {noise with a field missing fails} -body {
-    set dir [gen::tempdir]
-    noisefile $dir "f0_hz 2.44e9\nql 10\nps_w 1e-3\nfc_hz 1e5\n"
-    set run [gen::bench noise $dir]
-    file delete -force $dir
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: no f_noise}}
+test noise-e2e-2 {noise ratio of held over ccnf in both orders} -body {
+    set other [gen::tempdir]
+    gen::noisefiles $other ccnf 8.02431e-23 held 2.67477e-23
+    set swapped [gen::bench noise $other]
+    file delete -force $other
+    gen::all [gen::figure $run ccnf_noise_db 4.7712 1e-3] [gen::figure $swapped ccnf_noise_db -4.7712 1e-3]
+} -result ok
 
-test noise-e2e-3 {noise with a field that is not a number fails} -body {
-    set dir [gen::tempdir]
-    noisefile $dir "f0_hz 2.44e9\nql ten\nps_w 1e-3\nf_noise 2\nfc_hz 1e5\n"
-    set run [gen::bench noise $dir]
-    file delete -force $dir
-    list [dict get $run status] [dict get $run out] [dict get $run err]
-} -result {1 {} {noise: noise.txt: ql "ten" is not a number}}
+test noise-e2e-3 {noise prints exactly its figures} -body {
+    lsort [dict keys [dict get $run figures]]
+} -result [lsort {pn_1mhz_dbchz pn_10khz_dbchz pn_1mhz_held_dbchz pn_10khz_held_dbchz ccnf_noise_db estimate}]
+
+file delete -force $dir
+
+foreach {case drop message} {
+    carrier carrier {noise: missing file*noise_carrier.raw}
+    held held {noise: missing file*noise_held.raw}
+} {
+    test noise-e2e-missing-$case "noise without its $case file fails" -body {
+        set bad [gen::tempdir]
+        gen::noisefiles $bad drop $drop
+        set result [gen::bench noise $bad]
+        file delete -force $bad
+        list [dict get $result status] [dict get $result out] [string match $message [dict get $result err]]
+    } -result {1 {} 1}
+}
+
+test noise-e2e-4 {noise with a truncated spectrum fails} -body {
+    set bad [gen::tempdir]
+    gen::noisefiles $bad
+    set path [file join $bad noise_ccnf.raw]
+    set data [gen::bytes $path]
+    gen::store $path [string range $data 0 end-100]
+    set result [gen::bench noise $bad]
+    file delete -force $bad
+    list [dict get $result status] [dict get $result out] [string match "*truncated*" [dict get $result err]]
+} -result {1 {} 1}
+
+test noise-e2e-5 {noise with a spectrum that starts above 10 kHz fails} -body {
+    set bad [gen::tempdir]
+    gen::noisefiles $bad
+    gen::spectrum [file join $bad noise_held.raw] 8.02431e-23 1e5 2e4 1e10
+    set result [gen::bench noise $bad]
+    file delete -force $bad
+    list [dict get $result status] [string match "*outside the noise sweep*" [dict get $result err]] \
+        [dict exists $result figures ccnf_noise_db]
+} -result {1 1 0}
+
+test noise-e2e-6 {noise over a dead carrier fails} -body {
+    set bad [gen::tempdir]
+    gen::noisefiles $bad amplitude 0.01
+    set result [gen::bench noise $bad]
+    file delete -force $bad
+    list [dict get $result status] [dict get $result out] [string match "noise: not settled*" [dict get $result err]]
+} -result {1 {} 1}
 
 cleanupTests
