@@ -1,39 +1,142 @@
 Attempts at missed limits
 =========================
 
-Each attempt at a binding row that is still missed is recorded here with the circuit it
-ran on, the run and the figures. A row leaves the pending list only when it is met.
+Each attempt at a row that is still missed is recorded here with the circuit it ran on, the
+run that made its figures and the figures themselves. A row leaves the pending list only
+when it is met.
 
 ccnf_suppression
 ----------------
 
-The row asks for the frequency shift per uA injected at the switching-device sources to lie
-at least 6 dB below that of the same core with each feedback gate held. The ccnf bench
-injects at two places in both halves: the source node ``s`` of M1, and the tail node ``t``
-at the outer end of the sampling resistor. It prints both, and ``suppression_db`` is the
-smaller of the two.
+The row asks for the frequency shift per uA injected quasi-statically at the switching-device
+sources to lie at least 6 dB below that of the same core with each feedback gate held at
+its bias. The ccnf bench steps a current of +-50 uA into the source node ``s`` of both
+halves, reads the settled frequency on each step, and repeats the staircase with each gate
+held through a bench-only 300 nH choke. ``suppression_db`` is the figure at ``s``. The
+same staircase at the tail node ``t`` is printed beside it and gates nothing.
 
-Attempt 1
-   Circuit: the first cut (M1 300 um, M3 200/0.5 um, Rr 337 ohm, Rt 12.5 ohm, Cf 0.81 pF,
-   C2 1.17 pF, Cx 0.66 pF, 20 kohm gate loads). Run: the ccnf bench in
-   ``signoff run signoff/tetlo.toml`` on a clean clone of commit 0302b26, 60 ns steps of
-   +-50 uA. At tt:
+First-order analysis
+~~~~~~~~~~~~~~~~~~~~
 
-   ============  ===============  ===============  =================  ===========
-   site          held (Hz/uA)     ccnf (Hz/uA)     resolution (Hz/uA) suppression
-   ============  ===============  ===============  =================  ===========
-   t             678              281              63                 +7.6 dB
-   s             -11954           -17878           212                -3.5 dB
-   ============  ===============  ===============  =================  ===========
+Let g = gm1 (Rr + Rt) be the held core's source degeneration and G = g (1 + A) the
+closed loop's, with A = gm3 Rg the gain of the feedback stage. A current i that enters
+``s`` divides between M1's channel and the source lead. With the gate held, the lead's
+voltage rises and M1's gate-source voltage falls, so the channel gives up the share
+g/(1 + g) of i. With CCNF the loop senses the drop across Rr, which carries M1's current
+plus i, and restores it, so the channel gives up the share G/(1 + G). The loop therefore
+moves M1's current more than the held core does, and the ratio of the two shifts,
+20 log(g (1 + G) / (G (1 + g))), lies between -20 log(1 + 1/g) and 0 dB (-0.8 dB at
+g = 10).
 
-   At ss_cold the suppression is +15.2 dB at ``t`` and -0.5 dB at ``s``. At ff_hot it is
-   +1.6 dB at ``s``, and no figure is printed at ``t``, where the held shift (-57 Hz/uA) is
-   under 8 times the resolution (15.6 Hz/uA). Over the ten mismatch samples at tt the row
-   reads -3.3 to -3.8 dB.
+Every element of the source lead carries the injected current, so moving the sensing
+resistor along the lead (Rr alone, Rr with Rt, part of Rr) changes G but not the division.
+Changing how the loop feeds back (its gain, a series resistor, a low-pass) changes G and
+the loading of the gate node, but again not the division. Only a loop that holds M1's
+gate-source voltage, which samples a voltage and not a current, keeps the channel current
+against a current at ``s``. Such a loop passes M1's own gate-referred noise
+20 log(1 + g) worse than the held core (about 20 dB), which defeats the purpose of the
+technique, and the specification names current sampling in the source with feedback to the
+gate. The row is out of reach for this topology to first order.
 
-   At ``t`` the row is met where it can be judged. At ``s`` the loop makes the shift larger. The loop holds the
-   current in Rr, and at ``s`` that current is the channel current plus the injected one,
-   so the channel gives up the whole injected current (held, it gives up about 0.9 of it
-   through the source degeneration). No sizing of a loop that samples the source current
-   can hold M1's own current against a current injected at M1's source, so attempts 2 and
-   3 have to change what the loop senses, within the parts that the specification names.
+The measured figures scatter far more than this bound, between -18 and +1.6 dB. The
+frequency depends on the tank amplitude and on the bias of the gate and source nodes as
+well as on M1's current, and the loop moves the gate level where the held core does not.
+The bench prints, for each site and mode, the shift per uA of the differential tank
+amplitude and of the mean ``s``, ``g`` and Rr-drop levels, which shows this. On the
+first-cut core at tt, for example, the tank amplitude moves by -706 uV/uA with CCNF
+against -1539 uV/uA held, so CCNF holds the amplitude better, while the gate level moves by
++227 against +124 uV/uA and the frequency by -17.9 against -12.0 kHz/uA.
+
+Attempt 1: the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Circuit: M1 300/0.15 um, M3 200/0.5 um, Rr 337 ohm, Rt 12.5 ohm, Cf 0.81 pF, C2
+1.17 pF, Cx 0.66 pF, 20 kohm gate loads. Run: the ccnf bench in
+``signoff run signoff/tetlo.toml`` on a clean clone of commit 0302b26. The phase margin
+of the same core is 75.3 deg at tt (loop bench).
+
+==========  ============  ============  ==========  ===========
+Corner      held (Hz/uA)  CCNF (Hz/uA)  resolution  suppression
+==========  ============  ============  ==========  ===========
+tt          -11954        -17878        212         -3.5 dB
+ss_cold     +9350                                   -0.5 dB
+ff_hot                                              +1.6 dB
+==========  ============  ============  ==========  ===========
+
+The records of that run keep only the figures above. Over the ten mismatch
+samples at tt the row read -3.3 to -3.8 dB. ``ccnf_noise`` did not exist then.
+
+Attempts 2 and 3
+~~~~~~~~~~~~~~~~
+
+Both attempts start from the core of commit 38bcfb5 (M1 300/0.15 um, M3 200/0.5 um, Rr
+271 ohm, Rt 12.5 ohm, Cf 1.37 pF, C2 0.72 pF, Cx 0.66 pF, 8.1 kohm gate loads) with a
+tuning network of 416 um varactors behind 1.33 pF, a 0.38 pF bank and no trim (its
+varactor-gate bias resistors halved), on the
+schematic with the capacitances that Magic extracted from the drawn core of that time as
+wire loads. They were run on scratch copies with
+``signoff sim signoff/tetlo.toml ccnf --corner tt,ss_cold,ff_hot --samples 0`` (source
+site only) and ``signoff sim signoff/tetlo.toml noise loop negres --corner
+tt,ss_cold,ff_hot``. The unchanged core, run the same way, is the reference.
+
+Attempt 2 changes what the loop senses. M3's source moves from ``t`` to vss, so the loop
+holds M1's current across the whole source lead (Rr and Rt), and Rr is cut to 258 ohm
+(l = 53.4 um) to keep the sensed drop. Attempt 3 changes how the loop feeds back. A
+5 kohm res_high_po is placed between M3's drain and the gate node, so that M3's drain
+capacitance and its bias-dependent junction leave the gate, which carries the cross drive
+at the carrier.
+
+=========  =======  ============  ============  ================  ===============  ============
+Circuit    Corner   Held (Hz/uA)  CCNF (Hz/uA)  Suppression (dB)  ccnf_noise (dB)  Margin (deg)
+=========  =======  ============  ============  ================  ===============  ============
+reference  tt       1670          -13378        -18.1             -0.8             76
+           ss_cold  -7111         -20728        -9.3              +0.4             83
+           ff_hot   -2210         -13129        -15.5             -1.8             71
+attempt 2  tt       3201          -14331        -13.0             -0.6             not read
+           ss_cold  -5434         -21676        -12.0             +0.4             not read
+           ff_hot   -2090         -15247        -17.3             -1.6             not read
+attempt 3  tt       -6374         -13578        -6.6              -0.7             58
+           ss_cold  -15622        -21161        -2.6              +0.4             71
+           ff_hot   -12263        -13120        -0.6              -1.6             51
+=========  =======  ============  ============  ================  ===============  ============
+
+The resolution of every figure above lay between 57 and 540 Hz/uA, under an eighth of its
+held shift. The loop bench cannot read attempt 2, because it injects at ``t`` and reads
+the drop on Rr, which that loop no longer holds (it reports a loop gain below 1). Neither
+attempt reaches 0 dB at every corner, as the analysis predicts. The CCNF shift stays near
+-13 to -21 kHz/uA in every variant, while the held shift changes sign between circuits and
+corners, so the figure is set mostly by the reference.
+
+Best figure: +1.6 dB (attempt 1, ff_hot). Worst-corner figure of the best circuit:
+-3.5 dB (attempt 1, tt). The row stays pending, printed as unmet.
+
+ccnf_noise
+----------
+
+The project's row holds the low-frequency current noise that reaches the tank at 10 kHz
+at least 6 dB lower with CCNF than with each gate held through the bench choke. The loop
+holds the drop on Rr at M3's gate-source voltage, so M3's input-referred noise moves M1's
+current by about vn3/Rr, as strongly as M1's own noise vn1 does in the held core. CCNF helps
+only as far as vn3 lies below vn1, and flicker noise power falls with gate area.
+
+The attempts below enlarge M3 on the core of commit 00416a0 (figures from the noise bench at
+ff_hot, the worst corner, and the loop bench at tt, on scratch copies).
+
+==============================  ==========  ============  ============
+M3 (W/L, um)                    Area (um2)  ccnf_noise    phase margin
+==============================  ==========  ============  ============
+200/0.5 (present)               100         -1.8 dB       74 deg
+800/0.5                         400         +2.3 dB       59 deg
+1200/0.6                        720         +4.0 dB       46 deg
+280/2.6                         728         +5.5 dB       15 to 20 deg
+540/1.35                        729         not run       29 deg
+==============================  ==========  ============  ============
+
+A res_generic_po of 250 ohm to 30 kohm between ``s`` and the gate of a long M3
+(400/2.8 to 400/3 um) kept at best about 40 deg of margin. An ideal 3 pF on ``s`` in a
+scratch copy cost only 5 deg, so the lost margin is not the gate capacitance on ``s``. It
+grows with M3's length, as the channel's own delay in weak inversion does, and halving the
+loop bandwidth with two to three times the gate load gained only 3 to 4 deg. Reaching 6 dB
+at ff_hot would take about 1700 um2 of M3 with at least 45 deg of margin, and no such
+design was found. The row stays pending with its best figure, +5.5 dB at ff_hot with a
+loop that is not stable enough to use, and -1.8 dB at ff_hot on the present core.

@@ -1,0 +1,47 @@
+Crossings
+=========
+
+The three corners of the sign-off (tt; ss, -20 C, 1.7 V with high resistors and
+capacitors; ff, 85 C, 1.9 V with low ones) do not reach every combination that the
+specification's ranges allow. ``make crossings`` runs the shortest bench of each block once,
+outside CI, at six more corners from ``crossings/tetlo.toml``. That file includes the
+sign-off configuration, so each crossing is judged on the same rows.
+
+=================  =======  ===========  ======  ============  ============================
+Crossing           Process  Temperature  Supply  R and C       What it probes
+=================  =======  ===========  ======  ============  ============================
+ss_cold_1v9        ss       -20 C        1.9 V   high          slow and cold at high supply
+ff_hot_1v7         ff       85 C         1.7 V   low           fast and hot at low supply
+ff_cold_1v9        ff       -20 C        1.9 V   low           largest tank amplitude
+ff_hot_1v7_high    ff       85 C         1.7 V   high          lowest Id1 (ratio)
+ss_cold_1v9_low    ss       -20 C        1.9 V   low           oxide, MIM and MOS apart
+ss_hot_1v7_high    ss       85 C         1.7 V   high          lowest band bottom
+=================  =======  ===========  ======  ============  ============================
+
+First cut
+---------
+
+The first cut was run at the crossings before anything was re-sized, with
+``signoff sim crossings/tetlo.toml negres --corner NAME`` and ``signoff sim
+crossings/tetlo.toml osc --corner NAME --samples 0`` on commit b31fbaa (schematic with
+estimated wire loads). Amplitude, drain-gate voltage, start-up, swing and H3 are the worst
+over vtune 0.9 V and the four tuning ends. Id1 is from a hand operating-point deck at vtune
+0.9 V, band 0, without oscillation.
+
+=================  =====  ===============  ==========  =======  =====  ======  ======
+Crossing           Ratio  Tank (V a side)  M1 Vdg (V)  Start-up Swing  H3      Id1
+                                                       (ns)     (Vpp)  (dBc)   (mA)
+=================  =====  ===============  ==========  =======  =====  ======  ======
+ss_cold_1v9        3.46   0.47 to 0.56     1.900       26.1     0.776  -39.0   1.58
+ff_hot_1v7         3.01   0.55 to 0.64     1.784       18.7     0.618  -38.4   1.58
+ff_cold_1v9        4.74   0.70 to 0.80     2.214       15.8     0.969  -27.9   2.05
+ff_hot_1v7_high    2.34   0.34 to 0.42     1.698       28.5     0.470  -41.5   1.17
+ss_cold_1v9_low    4.32   0.73 to 0.82     2.122       17.3     0.869  -31.6   2.12
+ss_hot_1v7_high    2.47   0.36 to 0.44     1.700       32.2     0.550  -44.0   1.21
+=================  =====  ===============  ==========  =======  =====  ======  ======
+
+The drain-gate figure of that run is the largest over the whole record of the p half, so
+at 1.9 V it includes the off state (1.900 V at ss_cold_1v9 is vdd over a gate at 0 V). The
+cold 1.9 V crossings with low resistors and capacitors carry M1's oxide past 1.98 V, and
+the hot 1.7 V crossing with high ones has the least ratio. Both cases led to the core's
+re-size (larger source-divider share and lower Rr, in the design review as R14).
