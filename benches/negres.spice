@@ -19,7 +19,7 @@ xload lo_p lo_n tetlo_load
 * passive tank parts alone, biased from the ip's own rails
 vpp pass_p 0 dc {vdd} ac 0.5
 vpn pass_n 0 dc {vdd} ac 0.5 180
-xpass_tune vdd vss pass_p pass_n vtune band xdut.vdd_en tetlo_tune
+xpass_tune vdd vss pass_p pass_n vtune band xdut.vdd_en pass_var_p pass_var_n pass_plate_p pass_plate_n tetlo_tune
 xpass_buffer vdd vss pass_p pass_n pass_lo_p pass_lo_n xdut.vbn xdut.vbg tetlo_buffer
 xpass_load pass_lo_p pass_lo_n tetlo_load
 cw_pass_p pass_p 0 120f

@@ -12,6 +12,6 @@ xrg_p vdd_en g_p vss sky130_fd_pr__res_high_po w=1 l=60
 xrg_n vdd_en g_n vss sky130_fd_pr__res_high_po w=1 l=60
 
 * tuning network
-xtune vdd vss tank_p tank_n vtune band vdd_en tetlo_tune
+xtune vdd vss tank_p tank_n vtune band vdd_en var_p var_n plate_p plate_n tetlo_tune
 
 .ends tetlo_core

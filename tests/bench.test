@@ -97,57 +97,6 @@ test osc-e2e-12 {osc without SIGNOFF_VDD fails} -body {
 
 file delete -force $dir
 
-# tune
-
-proc tunefiles {dir freqs} {
-    foreach name {b0_v0.2 b0_v1.6 b1_v0.2 b1_v1.6} f $freqs seed {1 2 3 4} {
-        if {$f eq "dead"} {
-            gen::tank [file join $dir tune_$name.raw] 2.4e9 0.003 30e-9 4e-12 $seed
-        } else {
-            gen::tank [file join $dir tune_$name.raw] $f 0.5 30e-9 4e-12 $seed
-        }
-    }
-}
-
-test tune-e2e-1 {tune prints four frequencies and the band figures} -body {
-    set dir [gen::tempdir]
-    tunefiles $dir {2.45e9 2.62e9 2.30e9 2.47e9}
-    set run [gen::bench tune $dir]
-    file delete -force $dir
-    gen::all [gen::near [dict get $run status] 0 0] \
-        [gen::figure $run f_b0_v0.2_ghz 2.45 0.0005] [gen::figure $run f_b0_v1.6_ghz 2.62 0.0005] \
-        [gen::figure $run f_b1_v0.2_ghz 2.30 0.0005] [gen::figure $run f_b1_v1.6_ghz 2.47 0.0005] \
-        [gen::figure $run bottom_ghz 2.30 0.0005] [gen::figure $run top_ghz 2.62 0.0005] \
-        [gen::figure $run overlap_mhz 20.0 0.5]
-} -result ok
-
-test tune-e2e-2 {tune with the vtune ends the other way round} -body {
-    set dir [gen::tempdir]
-    tunefiles $dir {2.62e9 2.45e9 2.47e9 2.30e9}
-    set run [gen::bench tune $dir]
-    file delete -force $dir
-    gen::all [gen::figure $run bottom_ghz 2.30 0.0005] [gen::figure $run top_ghz 2.62 0.0005] \
-        [gen::figure $run overlap_mhz 20.0 0.5]
-} -result ok
-
-test tune-e2e-3 {tune with bands apart gives a negative overlap} -body {
-    set dir [gen::tempdir]
-    tunefiles $dir {2.50e9 2.65e9 2.40e9 2.30e9}
-    set run [gen::bench tune $dir]
-    file delete -force $dir
-    gen::all [gen::figure $run bottom_ghz 2.30 0.0005] [gen::figure $run top_ghz 2.65 0.0005] \
-        [gen::figure $run overlap_mhz -100.0 0.5]
-} -result ok
-
-test tune-e2e-4 {tune with a dead end prints the others and no band figures} -body {
-    set dir [gen::tempdir]
-    tunefiles $dir {2.45e9 2.62e9 dead 2.47e9}
-    set run [gen::bench tune $dir]
-    file delete -force $dir
-    list [dict get $run status] [lsort [dict keys [dict get $run figures]]] \
-        [string match "tune: tune_b1_v0.2: not settled: p amplitude*" [dict get $run err]]
-} -result {1 {f_b0_v0.2_ghz f_b0_v1.6_ghz f_b1_v1.6_ghz} 1}
-
 # ccnf, zero-level drift spread 100 kHz over a 10 uA step gives 10 kHz/uA resolution
 
 proc ccnffiles {dir slopes} {

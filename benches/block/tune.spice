@@ -16,7 +16,7 @@ vdrive_n drive_n vdd dc 0 ac 0.5 180 sin(0 {amplitude} {freq} 0 0 180)
 rfeed_p drive_p tank_p 2
 rfeed_n drive_n tank_n 2
 
-xdut vdd 0 tank_p tank_n vtune band vdd_en tetlo_tune
+xdut vdd 0 tank_p tank_n vtune band vdd_en var_p var_n plate_p plate_n tetlo_tune
 
 .options klu=0 noinit
 .control
@@ -25,7 +25,7 @@ let w0 = 2*pi*2.4e9
 
 * static levels and supply currents
 echo "operating point (currents in uA drawn from vdd and tank pins and from vdd_en)"
-echo "enable band i_vdd_ua i_vdd_en_ua gate_p x_p band_b"
+echo "enable band i_vdd_ua i_vdd_en_ua var_p plate_p band_b"
 foreach e 1 0
   foreach b 0 1
     alterparam enable=$e
@@ -34,8 +34,8 @@ foreach e 1 0
     op
     let ivdd = -i(vsupply)*1e6
     let ienable = -i(venable)*1e6
-    let gate = v(xdut.gate_p)
-    let plate = v(xdut.x_p)
+    let gate = v(var_p)
+    let plate = v(plate_p)
     let inverted = v(xdut.band_b)
     echo "$e $b $&ivdd $&ienable $&gate $&plate $&inverted"
     destroy all
@@ -56,8 +56,8 @@ foreach b 0 1
     let bank = @c.xdut.xbank_p.c1[capacitance]
     let side = v(tank_p) - v(vdd)
     let yside = 2*(-i(vdrive_p))/(v(tank_p) - v(tank_n))
-    let yvar = j(2*pi*frequency*couple*(side - v(xdut.gate_p)))/side
-    let ybank = j(2*pi*frequency*bank*(side - v(xdut.x_p)))/side
+    let yvar = j(2*pi*frequency*couple*(side - v(var_p)))/side
+    let ybank = j(2*pi*frequency*bank*(side - v(plate_p)))/side
     let cside = imag(yside)/(2*pi*frequency)*1e15
     let spread = vecmax(cside) - vecmin(cside)
     let c24 = imag(yside[4])/w0*1e15
@@ -75,7 +75,7 @@ end
 
 * large signal per side, fundamental over the last four periods
 echo "tran per side at 2.4 GHz (C in fF, G in uS, voltages in V)"
-echo "band vtune amplitude c_ff g_us oxide_max plate_min plate_max switch_oxide_max"
+echo "band vtune amplitude c_ff g_us oxide_max oxide_body_max plate_min plate_max switch_oxide_max"
 foreach b 0 1
   foreach v 0.2 1.6
     foreach a 0.6 1.0
@@ -95,11 +95,12 @@ foreach b 0 1
       let denom = vc*vc + vs*vs
       let cls = (ic*vs - is*vc)/denom/w0*1e15
       let gls = (ic*vc + is*vs)/denom*1e6
-      let oxide = max(vecmax(v(xdut.gate_p) - v(vtune)), vecmax(v(xdut.gate_n) - v(vtune)))
-      let plate_low = min(vecmin(v(xdut.x_p)), vecmin(v(xdut.x_n)))
-      let plate_high = max(vecmax(v(xdut.x_p)), vecmax(v(xdut.x_n)))
-      let switch_oxide = max(vecmax(abs(v(band) - v(xdut.x_p))), vecmax(abs(v(band) - v(xdut.x_n))))
-      echo "$b $v $a $&cls $&gls $&oxide $&plate_low $&plate_high $&switch_oxide"
+      let oxide = max(vecmax(abs(v(var_p) - v(vtune))), vecmax(abs(v(var_n) - v(vtune))))
+      let oxide_body = max(vecmax(v(var_p)), vecmax(v(var_n)))
+      let plate_low = min(vecmin(v(plate_p)), vecmin(v(plate_n)))
+      let plate_high = max(vecmax(v(plate_p)), vecmax(v(plate_n)))
+      let switch_oxide = max(vecmax(abs(v(band) - v(plate_p))), vecmax(abs(v(band) - v(plate_n))))
+      echo "$b $v $a $&cls $&gls $&oxide $&oxide_body $&plate_low $&plate_high $&switch_oxide"
       destroy all
     end
   end
