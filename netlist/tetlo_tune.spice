@@ -27,7 +27,7 @@ xtrim_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xtrim_p
 * switched bank
 xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85 $ 0.39 pF for a 0.32 pF step
 xbank_n plate_n tank_n sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85 $ as xbank_p
-xswitch plate_p band plate_n vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ bank q near 70 on, 0.07 pF residue off
+xswitch plate_p band plate_n vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ bank q near 80 on, 0.07 pF residue off
 
 * band inverter, on the enabled rail so that it draws nothing with en low
 xinv_up band_b band vdd_en vdd_en sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds band_b against the plate dividers
