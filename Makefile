@@ -3,7 +3,7 @@ BENCHES := osc tune ccnf negres loop noise
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all typical sim test check-netlist signoff lock clean block crossings
+.PHONY: all typical sim test check-netlist signoff lock clean block crossings layout png
 
 all: test typical
 
@@ -51,3 +51,16 @@ DECK ?= tune
 block:
 	tclsh scripts/header.tcl $(CORNER) build/hand
 	SPICE_USERINIT_DIR=build/hand ngspice -b benches/block/$(DECK).spice
+
+# the drawn core: build/layout/tetlo_core.gds and .mag
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tetlo_core.tcl > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/tetlo_core.gds || { tail -20 build/layout.log; exit 1; }
+
+# picture of the drawn core for the docs
+png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/tetlo_core.gds \
+	  -rd png=doc/tetlo_core.png -rd width=900 -rd height=1200
