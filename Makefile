@@ -63,4 +63,5 @@ layout:
 # picture of the drawn core for the docs
 png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/tetlo_core.gds \
-	  -rd png=doc/tetlo_core.png -rd width=900 -rd height=1200
+	  -rd png=doc/tetlo_core.png -rd width=900 -rd height=1200 \
+	  -rd caption="tetlo_core, make png at $$(git rev-parse --short HEAD)"
