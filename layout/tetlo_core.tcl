@@ -242,6 +242,11 @@ proc to_channel {x xc track} {
 
 # switching and feedback rows
 
+foreach {name nf} [list m1 $m1_nf m3 $m3_nf] {
+    if {$nf % 2} {
+        error "$name has $nf fingers; each half is drawn as two equal parts"
+    }
+}
 set finger [dict create m1 [expr {double($m1_w) / $m1_nf}] m3 [expr {double($m3_w) / $m3_nf}]]
 set m1_cell [generate nfet_01v8 w [dict get $finger m1] l $m1_l nf [expr {$m1_nf / 2}] viagb 100]
 set m3_cell [generate nfet_01v8 w [dict get $finger m3] l $m3_l nf [expr {$m3_nf / 2}] viagb 100]
@@ -634,9 +639,8 @@ stack 2 3 5.8 [expr {[dict get $line_y vss] - 0.3}] 6.6 [expr {[dict get $line_y
 
 # channels
 foreach side {-1 1} half {p n} {
-    set from [lindex [lindex $m1_tracks 0] 0]
     foreach {x y0 y1} [list \
-            $x_s $s_foot($half) $s_top($half) \
+            $x_s [expr {min($s_foot($half), [lindex $m1_tracks 0 0])}] $s_top($half) \
             $x_s [expr {$cap_y(couple) - 0.4}] [expr {$t2 + 0.4}] \
             $x_g [lindex [dict get $g_tracks $half] 0] $g_top($half) \
             $x_t $t_foot($half) [lindex [lindex $m3_tracks 3] 1] \
