@@ -1,0 +1,65 @@
+# Drawn core
+
+`tetlo_core.tcl` draws `tetlo_core` in Magic from the kit's device generators and wires it
+with explicit rectangles and via stacks. `make layout` runs it and writes
+`build/layout/tetlo_core.gds` and `.mag`, and `make png` draws `doc/tetlo_core.png` from that
+GDS. The device sizes are the variables at the head of the script and must follow
+`netlist/tetlo_ccnf_half.spice`, `tetlo_core.spice` and `tetlo_tune.spice`. Every position
+below them is computed from the generated cells, so a re-size is an edit of those lines
+followed by `signoff run signoff/tetlo_core.toml --only drawn`.
+
+## Floorplan
+
+The block is mirrored about the vertical axis between the two tank nodes, half p on the left
+and half n on the right.
+
+| Region | Contents |
+|---|---|
+| bottom centre | switching devices M1 (each half as two parts, placed p n n p), with the feedback devices M3 above them in the same order |
+| beside the rows | m3 channels for `g`, `s` and `t` of each half, then the sampling resistor Rr as two series legs and the tail resistor Rt below them |
+| above each channel | a column of MIM capacitors under the tank trunk: C2, Cf, Cx, trim, bank, coupling |
+| top | the two varactors, whose vtune track runs across the axis |
+| axis | band inverter at the bottom, bank switch at the bank level |
+| outer edges | res_high_po bias resistors and gate loads, and the vss and vdd_en verticals |
+
+The Cx in the left column belongs to half n (top plate on `tank_p`, bottom plate on `g_n`)
+and its mirror to half p. The two gate lines cross the axis at different heights, so only
+the `g` nets, not the tank nodes, differ from a mirror image.
+
+## Layers
+
+| Layer | Use |
+|---|---|
+| metal1 | device terminals, gate bars, resistor columns, vss rail and outer verticals |
+| metal2 | horizontal tracks over the transistor rows and every horizontal connection |
+| metal3 | vertical channels, MIM bottom plates |
+| metal4 | MIM top plates and their taps |
+| metal5 | tank trunks, 3 um wide, over the capacitor columns |
+
+The kit's MIM generator always draws a metal4 strip for the bottom plate on the cell's right
+side, so a top-plate tap never leaves on that side. Metal3 of another net keeps 1.34 um from
+a MIM.
+
+## Labels
+
+Every port of `tetlo_core` is labelled in the top cell. The nets in
+`netlist/tetlo_core_probes.txt` are labelled with the same names on their channels, so the
+benches reach `xdut.s_p` and the others on the extracted netlist. A name in that list with no
+place in the layout stops the script.
+
+| Net | Layer | Place |
+|---|---|---|
+| tank_p, tank_n | metal5 | trunk, below the capacitor columns |
+| vss | metal1 | outer left vertical |
+| vdd_en | metal1 | second left vertical |
+| vtune | metal2 | varactor track at the axis |
+| band | metal2 | switch gate track |
+| vdd | metal1 | a pad at the top left; the core draws no current from it |
+| s, g, t, var, plate | metal3 | the channels of their half |
+
+## Checks
+
+`signoff extract signoff/tetlo_core.toml tetlo_core` runs the LVS match alone.
+`signoff run signoff/tetlo_core.toml --only drawn` adds Magic and KLayout DRC and the
+capacitance extraction. The planted fault `tests/faults/cx_uncrossed_layout.patch` wires each
+Cx back to its own half's gate and must fail LVS.
