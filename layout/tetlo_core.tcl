@@ -7,11 +7,11 @@ set rr_w 10;   set rr_l 70
 set rt_w 20;   set rt_l 5.2
 set cf 20;     set c2 24;     set cx 18
 set rg_l 41.1
-set var_w 200; set var_l 0.5; set var_nf 50
-set couple 19.2; set trim 14; set bank 11
-set switch_w 120; set switch_l 0.15; set switch_nf 24
+set var_w 416; set var_l 0.5; set var_nf 104; set var_parts 4
+set couple 25.6; set trim 8.5; set bank 13.85
+set switch_w 160; set switch_l 0.15; set switch_nf 32
 set inv_up_w 4; set inv_down_w 0.5; set inv_l 0.15
-set gate_top_l 8; set gate_bottom_l 53; set plate_l 75
+set gate_top_l 10; set gate_bottom_l 25; set plate_l 75
 
 set root [pwd]
 set out [file join $root build layout]
@@ -468,37 +468,46 @@ foreach side {-1 1} half {p n} other {n p} {
     set tank_label($half) [list $xt [expr {$trunk_top - 1.0}]]
 }
 
-# varactors above the column, vtune on every strip
+# varactors above the column in stacked parts, vtune on every strip
 
-set var_cell [generate nfet_01v8 w [expr {double($var_w) / $var_nf}] l $var_l nf $var_nf viagb 100]
+set var_finger [expr {double($var_w) / $var_nf}]
+if {$var_nf % $var_parts} {
+    error "varactor of $var_nf fingers does not split into $var_parts parts"
+}
+set var_cell [generate nfet_01v8 w $var_finger l $var_l nf [expr {$var_nf / $var_parts}] viagb 100]
 lassign [extent [shapes $var_cell psubdiff]] - v0 - v1
-set y_gate [expr {$y_var + $v1 - $v0 + 0.8}]
+set vtune_ys {}
+for {set k 0} {$k < $var_parts} {incr k} {
+    set base [expr {$y_var + $k * ($v1 - $v0 + 2.6)}]
+    set y_gate [expr {$base + $v1 - $v0 + 0.8}]
+    foreach side {-1 1} half {p n} {
+        place var_${half}_$k $var_cell [mx $side $x_tank] [expr {$base - $v0}] [expr {$side > 0}]
+        set info [mos_info var_${half}_$k $var_finger]
+        lassign [tracks [dict get $info span] 1] vtune_track
+        lassign $vtune_track a b
+        mos_tap $info 0 [expr {$a + 0.08}] [expr {$b - 0.08}]
+        mos_tap $info 1 [expr {$a + 0.08}] [expr {$b - 0.08}]
+        rect metal2 [lindex [dict get $info strips] 0] $a 0 $b
+        lassign [mos_gate $info [expr {$y_gate + 0.5}]] s0 s1
+        rect via1 $s0 [expr {$y_gate - 0.42}] $s1 [expr {$y_gate + 0.42}]
+        to_channel $s1 [mx $side $x_s] [list [expr {$y_gate - 0.5}] [expr {$y_gate + 0.5}]]
+
+        # ring to the outer vss vertical
+        lassign [dict get $info ring] r0 r1 r2 r3
+        set xr [mx $side [expr {$x_tank - 2.0}]]
+        rect metal1 [expr {$xr - 0.4}] [expr {$r1 - 0.2}] [expr {$xr + 0.4}] $r3
+        rect via1 [expr {$xr - 0.3}] [expr {$r1 - 0.14}] [expr {$xr + 0.3}] [expr {$r3 - 0.03}]
+        rect metal2 [mx $side [expr {$x_vss - 0.5}]] [expr {$r1 - 0.2}] [expr {$xr - 0.36 * $side}] [expr {$r3 + 0.03}]
+        rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$r1 - 0.14}] [mx $side [expr {$x_vss + 0.3}]] [expr {$r3 - 0.03}]
+    }
+    lappend vtune_ys [expr {0.5 * ($a + $b)}]
+    stack 2 3 -0.4 [expr {$a + 0.06}] 0.4 [expr {$b - 0.06}]
+}
+rect metal3 -0.4 [lindex $vtune_ys 0] 0.4 [lindex $vtune_ys end]
+set vtune_y [lindex $vtune_ys 0]
 set t3 [expr {$y_gate + 2.0}]
 set t2 [expr {$t3 + 1.4}]
 set t1 [expr {$t2 + 1.4}]
-foreach side {-1 1} half {p n} {
-    place var_$half $var_cell [mx $side $x_tank] [expr {$y_var - $v0}] [expr {$side > 0}]
-    set info [mos_info var_$half [expr {double($var_w) / $var_nf}]]
-    lassign [tracks [dict get $info span] 1] vtune_track
-    lassign $vtune_track a b
-    mos_tap $info 0 [expr {$a + 0.08}] [expr {$b - 0.08}]
-    mos_tap $info 1 [expr {$a + 0.08}] [expr {$b - 0.08}]
-    set strips [dict get $info strips]
-    rect metal2 [lindex $strips 0] $a 0 $b
-    lassign [mos_gate $info [expr {$y_gate + 0.5}]] s0 s1
-    rect via1 $s0 [expr {$y_gate - 0.42}] $s1 [expr {$y_gate + 0.42}]
-    rect metal2 [expr {min($s0, $s1)}] [expr {$y_gate - 0.5}] [lindex $strips end] [expr {$y_gate + 0.5}]
-    to_channel [lindex $strips end] [mx $side $x_s] [list [expr {$y_gate - 0.5}] [expr {$y_gate + 0.5}]]
-
-    # ring to the outer vss vertical
-    lassign [dict get $info ring] r0 r1 r2 r3
-    set xr [mx $side [expr {$x_tank - 2.0}]]
-    rect metal1 [expr {$xr - 0.4}] [expr {$r1 - 0.2}] [expr {$xr + 0.4}] $r3
-    rect via1 [expr {$xr - 0.3}] [expr {$r1 - 0.14}] [expr {$xr + 0.3}] [expr {$r3 - 0.03}]
-    rect metal2 [mx $side [expr {$x_vss - 0.5}]] [expr {$r1 - 0.2}] [expr {$xr + 0.36 * $side * -1}] [expr {$r3 + 0.03}]
-    rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$r1 - 0.14}] [mx $side [expr {$x_vss + 0.3}]] [expr {$r3 - 0.03}]
-    set vtune_y [expr {0.5 * ($a + $b)}]
-}
 
 # bias resistors beside the sampling resistor, each joined to a line below or above it
 set res_cells {}
@@ -652,7 +661,7 @@ foreach side {-1 1} half {p n} {
 # ports and probed nets
 tag vss metal1 $x_vss [expr {$t1 - 3.0}] 1
 tag vdd_en metal1 $x_vdd [expr {$t1 - 3.0}] 1
-tag vtune metal2 0 $vtune_y 1
+tag vtune metal2 -1.5 $vtune_y 1
 tag band metal2 -1.5 $band_y 1
 foreach side {-1 1} half {p n} {
     tag tank_$half metal5 [mx $side $x_tank] [expr {$y_caps - 2.0}] 1
