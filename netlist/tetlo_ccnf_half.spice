@@ -3,7 +3,7 @@
 .subckt tetlo_ccnf_half vss d d_opp g s t
 
 * switching device
-* 300 um at about 5 uA/um; wider only adds cgs to the tank faster than it adds gm
+* 300 um at about 6 uA/um; wider only adds cgs to the tank faster than it adds gm
 xm1 d g s vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * feedback device, gate on s and source on t, so its vgs is the drop on rr
@@ -11,15 +11,17 @@ xm1 d g s vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.
 xm3 g s t vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * current sampling and tail
-* rr 337 ohm sets id1 = vgs3/rr near 1.5 mA, which holds the tank near 0.6 V a side
-xrr s t sky130_fd_pr__res_generic_po w=10 l=70
+* rr 252 ohm sets id1 = vgs3/rr near 2 mA at tt, for a ratio of 2.4 at ff, 85 C, 1.7 V, high r
+xrr s t sky130_fd_pr__res_generic_po w=10 l=52
 * rt 12.5 ohm, 20 mV of tail drop
 xrt t vss sky130_fd_pr__res_generic_po w=20 l=5.2
 
 * colpitts divider and cross drive
-* cf 0.81 pF and c2 1.17 pF set the source divider near 0.4
-xcf d s sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc2 s vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* cf 1.37 pF and c2 0.72 pF put about 0.42 of the drain swing on s. This is near the
+* flat top of the negative conductance, and the tank amplitude per mA of id1 falls with
+* it, which keeps m1's drain-gate peak under 1.98 V at the cold 1.9 V corners.
+xcf d s sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xc2 s vss sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 * cx 0.66 pF drives the gate from the opposite tank node, which makes the common mode lossy
 * and gives most of the negative conductance; larger cx swings the gate so far that
 * the drain-gate oxide passes 1.98 V at the drain peak
