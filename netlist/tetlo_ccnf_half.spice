@@ -3,16 +3,16 @@
 .subckt tetlo_ccnf_half vss d d_opp g s t
 
 * switching device
-* 300 um at about 6 uA/um; wider only adds cgs to the tank faster than it adds gm
+* 300 um at about 7 uA/um; wider only adds cgs to the tank faster than it adds gm
 xm1 d g s vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * feedback device, gate on s and source on t, so its vgs is the drop on rr
-* 200 um at l=0.5 keeps it in weak inversion (about 0.2 uA/um at tt) for the highest gm3 rg
+* 200 um at l=0.5 keeps it in weak inversion (about 0.25 uA/um at tt) for the highest gm3 rg
 xm3 g s t vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * current sampling and tail
-* rr 252 ohm sets id1 = vgs3/rr near 2 mA at tt, for a ratio of 2.4 at ff, 85 C, 1.7 V, high r
-xrr s t sky130_fd_pr__res_generic_po w=10 l=52
+* rr 271 ohm sets id1 = vgs3/rr near 2.1 mA at tt, for a ratio of 2.5 at ff, 85 C, 1.7 V, high r
+xrr s t sky130_fd_pr__res_generic_po w=10 l=56
 * rt 12.5 ohm, 20 mV of tail drop
 xrt t vss sky130_fd_pr__res_generic_po w=20 l=5.2
 
