@@ -317,6 +317,7 @@ set x_rb [expr {$x_ra - $rr_w - 2.0}]
 set x_rt [expr {0.5 * ($x_ra + $x_rb)}]
 set x_vss [expr {min($x_rt - $rt_w / 2.0, $x_rb - $rr_w / 2.0) - 2.0}]
 set x_vdd [expr {$x_vss + 2.0}]
+set x_bank [expr {$x_vdd + 2.0}]
 set rail [list [expr {[lindex $m1_ring 1] - 0.4}] [lindex $m1_ring 3]]
 set rr_top [expr {2.0 - $rr_y0 + $rr_y1}]
 
@@ -456,12 +457,13 @@ foreach side {-1 1} half {p n} other {n p} {
     mim_trunk $cap(trim,$half) top $xt
 
     set xp [mim_side $cap(bank,$half) top $out $cap_y(bank)]
-    to_channel $xp [mx $side $x_t] [list [expr {$cap_y(bank) - 0.4}] [expr {$cap_y(bank) + 0.4}]]
+    rect metal2 $xp [expr {$cap_y(bank) - 0.4}] [mx $side [expr {$x_bank + 2.5}]] [expr {$cap_y(bank) + 0.4}]
     set bank_exit($half) [mim_up $cap(bank,$half) $in]
     mim_trunk $cap(bank,$half) bottom $xt
 
     set xp [mim_side $cap(couple,$half) top $out $cap_y(couple)]
     to_channel $xp [mx $side $x_s] [list [expr {$cap_y(couple) - 0.4}] [expr {$cap_y(couple) + 0.4}]]
+    rect metal2 [mx $side $x_s] [expr {$cap_y(couple) - 0.4}] [mx $side [expr {$x_bank - 0.5}]] [expr {$cap_y(couple) + 0.4}]
     set trunk_top [mim_trunk $cap(couple,$half) bottom $xt]
 
     rect metal5 [expr {$xt - 1.5}] $tank_foot($half) [expr {$xt + 1.5}] $trunk_top
@@ -505,11 +507,11 @@ for {set k 0} {$k < $var_parts} {incr k} {
 }
 rect metal3 -0.4 [lindex $vtune_ys 0] 0.4 [lindex $vtune_ys end]
 set vtune_y [lindex $vtune_ys 0]
-set t3 [expr {$y_gate + 2.0}]
-set t2 [expr {$t3 + 1.4}]
-set t1 [expr {$t2 + 1.4}]
+set t1 [expr {$y_gate + 2.0}]
 
-# bias resistors beside the sampling resistor, each joined to a line below or above it
+# bias resistors beside the sampling resistor, each joined to a line below it and to its
+# net above; the tuning-network bias resistors hang from the level of their capacitor, so
+# that the long metal1 down to the lines is on a supply and not on the varactor gate or plate
 set res_cells {}
 foreach {name device l low high} [list \
         gate_bottom 0p35 $gate_bottom_l vss var \
@@ -521,20 +523,25 @@ foreach {name device l low high} [list \
 }
 set line_y [dict create vss [expr {$y_b - 1.4}] vdd_en [expr {$y_b - 2.6}] band_b [expr {$y_b - 3.8}] \
     g [expr {$y_b - 5.0}]]
-set top_y [dict create plate $t3 var $t2 vdd_en $t1]
-set x_bank [expr {$x_vdd + 2.0}]
+set top_y [dict create plate $cap_y(bank) var $cap_y(couple) vdd_en $t1]
 foreach side {-1 1} half {p n} {
     set k 0
     foreach {name cell low high} $res_cells {
-        lassign [extent [shapes $cell metal1]] - e0 - -
+        set pads [shapes $cell metal1]
+        lassign [extent $pads] - e0 - e3
+        set upper [extent [lmap r $pads {if {[lindex $r 1] > 0} {set r} else continue}]]
+        set yh [dict get $top_y $high]
+        set y [expr {$y_b - $e0}]
+        if {$high in {var plate}} {
+            set y [expr {max($y, $yh - 0.5 * ([lindex $upper 1] + [lindex $upper 3]))}]
+        }
         set xc [mx $side [expr {$x_bank + 3.0 * $k}]]
-        place ${name}_$half $cell $xc [expr {$y_b - $e0}] [expr {$side > 0}]
+        place ${name}_$half $cell $xc $y [expr {$side > 0}]
         lassign [res_info ${name}_$half] pad_low pad_high
         set yl [dict get $line_y $low]
         rect metal1 [expr {$xc - 0.15}] [expr {$yl - 0.4}] [expr {$xc + 0.15}] [expr {[lindex $pad_low 1] + 0.3}]
         rect via1 [expr {$xc - 0.13}] [expr {$yl - 0.3}] [expr {$xc + 0.13}] [expr {$yl + 0.3}]
-        set yh [dict get $top_y $high]
-        rect metal1 [expr {$xc - 0.15}] [expr {[lindex $pad_high 3] - 0.3}] [expr {$xc + 0.15}] [expr {$yh + 0.4}]
+        rect metal1 [expr {$xc - 0.15}] [expr {min($yh, [lindex $pad_high 3]) - 0.4}] [expr {$xc + 0.15}] [expr {$yh + 0.4}]
         rect via1 [expr {$xc - 0.13}] [expr {$yh - 0.3}] [expr {$xc + 0.13}] [expr {$yh + 0.3}]
         set res_x($name,$half) $xc
         incr k
@@ -552,9 +559,7 @@ foreach side {-1 1} half {p n} {
     set yl [dict get $line_y g]
     to_channel [expr {$res_x(rg,$half) + $side * 0.5}] [mx $side $x_g] [list [expr {$yl - 0.4}] [expr {$yl + 0.4}]]
 
-    # top lines: plate and var to their channels, vdd_en across the whole block
-    to_channel [mx $side [expr {$x_bank + 3.0 - 0.3}]] [mx $side $x_t] [list [expr {$t3 - 0.4}] [expr {$t3 + 0.4}]]
-    to_channel [mx $side [expr {$x_bank - 0.3}]] [mx $side $x_s] [list [expr {$t2 - 0.4}] [expr {$t2 + 0.4}]]
+    # vdd_en across the whole block
     rect metal2 [mx $side [expr {$x_vdd - 0.5}]] [expr {$t1 - 0.4}] 0 [expr {$t1 + 0.4}]
     rect via1 [mx $side [expr {$x_vdd - 0.3}]] [expr {$t1 - 0.3}] [mx $side [expr {$x_vdd + 0.3}]] [expr {$t1 + 0.3}]
 
@@ -650,10 +655,9 @@ stack 2 3 5.8 [expr {[dict get $line_y vss] - 0.3}] 6.6 [expr {[dict get $line_y
 foreach side {-1 1} half {p n} {
     foreach {x y0 y1} [list \
             $x_s [expr {min($s_foot($half), [lindex $m1_tracks 0 0])}] $s_top($half) \
-            $x_s [expr {$cap_y(couple) - 0.4}] [expr {$t2 + 0.4}] \
+            $x_s [expr {$cap_y(couple) - 0.4}] [expr {$y_gate + 0.5}] \
             $x_g [lindex [dict get $g_tracks $half] 0] $g_top($half) \
-            $x_t $t_foot($half) [lindex [lindex $m3_tracks 3] 1] \
-            $x_t [expr {$cap_y(bank) - 0.4}] [expr {$t3 + 0.4}]] {
+            $x_t $t_foot($half) [lindex [lindex $m3_tracks 3] 1]] {
         rect metal3 [mx $side [expr {$x - 0.6}]] $y0 [mx $side [expr {$x + 0.6}]] $y1
     }
 }
@@ -673,8 +677,8 @@ foreach side {-1 1} half {p n} {
     dict set probe_at s_$half [list metal3 [mx $side $x_s] [expr {$s_top($half) - 1.0}]]
     dict set probe_at t_$half [list metal3 [mx $side $x_t] [expr {$t_foot($half) + 1.0}]]
     dict set probe_at g_$half [list metal3 [mx $side $x_g] [expr {$g_top($half) - 1.0}]]
-    dict set probe_at var_$half [list metal3 [mx $side $x_s] [expr {$t2 - 2.0}]]
-    dict set probe_at plate_$half [list metal3 [mx $side $x_t] [expr {$t3 - 1.0}]]
+    dict set probe_at var_$half [list metal3 [mx $side $x_s] [expr {$cap_y(couple) + 2.0}]]
+    dict set probe_at plate_$half [list metal2 [mx $side $x_t] $cap_y(bank)]
 }
 foreach net $probes {
     if {![dict exists $probe_at $net]} {

@@ -22,6 +22,11 @@ and half n on the right.
 | axis | band inverter at the bottom, bank switch at the bank level |
 | outer edges | res_high_po bias resistors and gate loads, and the vss and vdd_en verticals |
 
+The varactor-gate and plate bias resistors hang from the height of the coupling and bank
+capacitors, whose taps reach them on one metal2 line, and their long metal1 runs down to
+the vss, vdd_en and band_b lines. The gate loads stand on those lines instead, because
+their lower end is the gate node.
+
 The Cx in the left column belongs to half n (top plate on `tank_p`, bottom plate on `g_n`)
 and its mirror to half p. The two gate lines cross the axis at different heights, so only
 the `g` nets, not the tank nodes, differ from a mirror image.
@@ -55,7 +60,8 @@ place in the layout stops the script.
 | vtune | metal2 | varactor track at the axis |
 | band | metal2 | switch gate track |
 | vdd | metal1 | a pad at the top left; the core draws no current from it |
-| s, g, t, var, plate | metal3 | the channels of their half |
+| s, g, t, var | metal3 | the channels of their half |
+| plate | metal2 | the line from the bank capacitor to its bias resistors |
 
 ## Checks
 
