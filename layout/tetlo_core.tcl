@@ -8,8 +8,8 @@ set rt_w 20;   set rt_l 5.2
 set cf 26;     set c2 18.8;   set cx 18
 set rg_l 34;    set rg_width 1p41
 set var_w 416; set var_l 0.5; set var_nf 104; set var_parts 4
-set couple 25.6; set trim 8.5; set bank 13.85
-set switch_w 160; set switch_l 0.15; set switch_nf 32
+set couple 25.6; set bank 13.6
+set switch_w 120; set switch_l 0.15; set switch_nf 24
 set inv_up_w 4; set inv_down_w 0.5; set inv_l 0.15
 set gate_top_l 10; set gate_bottom_l 25; set plate_l 75
 
@@ -269,13 +269,12 @@ set m3_ring [dict get [lindex $m3_infos 0 1] ring]
 
 # capacitor column and channel positions, left side
 
-set cap_cell(c2) [generate cap_mim_m3_1 w $c2 l $c2 bconnect 0]
-set cap_cell(cf) [generate cap_mim_m3_1 w $cf l $cf bconnect 0]
-set cap_cell(cx) [generate cap_mim_m3_1 w $cx l $cx bconnect 0]
-set cap_cell(trim) [generate cap_mim_m3_1 w $trim l $trim bconnect 0]
-set cap_cell(bank) [generate cap_mim_m3_1 w $bank l $bank bconnect 0]
-set cap_cell(couple) [generate cap_mim_m3_1 w $couple l $couple bconnect 0]
-set widest [tcl::mathfunc::max $c2 $cf $cx $trim $bank $couple]
+set cap_cell(c2) [generate cap_mim_m3_1 w $c2 l $c2]
+set cap_cell(cf) [generate cap_mim_m3_1 w $cf l $cf]
+set cap_cell(cx) [generate cap_mim_m3_1 w $cx l $cx]
+set cap_cell(bank) [generate cap_mim_m3_1 w $bank l $bank]
+set cap_cell(couple) [generate cap_mim_m3_1 w $couple l $couple]
+set widest [tcl::mathfunc::max $c2 $cf $cx $bank $couple]
 
 set x_tank [expr {-$row_half - 2.5}]
 set x_g [expr {$x_tank - $widest / 2.0 - 0.2 - 1.34 - 2.4}]
@@ -416,7 +415,7 @@ proc mim_up {info side} {
 set y_b [expr {$rr_top + 6.0}]
 set y_caps [expr {$y_b + 1.0}]
 set y $y_caps
-foreach name {c2 cf cx trim bank couple} {
+foreach name {c2 cf cx bank couple} {
     lassign [extent [shapes $cap_cell($name) mimcap]] c0 c1 c2x c3
     foreach side {-1 1} half {p n} {
         place ${name}_$half $cap_cell($name) [mx $side [expr {$x_tank - 0.5 * ($c0 + $c2x)}]] [expr {$y - $c1}] [expr {$side > 0}]
@@ -437,7 +436,7 @@ foreach side {-1 1} half {p n} other {n p} {
     set xp [mim_side $cap(c2,$half) top $out [expr {$yc + $quarter}]]
     to_channel $xp [mx $side $x_s] [list [expr {$yc + $quarter - 0.4}] [expr {$yc + $quarter + 0.4}]]
     set xp [mim_side $cap(c2,$half) bottom $out [expr {$yc - $quarter}]]
-    set vss_taps($half,c2) [list $xp [expr {$yc - $quarter}]]
+    set vss_tap($half) [list $xp [expr {$yc - $quarter}]]
 
     set xp [mim_side $cap(cf,$half) bottom $out $cap_y(cf)]
     to_channel $xp [mx $side $x_s] [list [expr {$cap_y(cf) - 0.4}] [expr {$cap_y(cf) + 0.4}]]
@@ -452,9 +451,6 @@ foreach side {-1 1} half {p n} other {n p} {
     set g_top($other) [expr {$yg + 0.4}]
     mim_trunk $cap(cx,$half) top $xt
 
-    set xp [mim_side $cap(trim,$half) bottom $out $cap_y(trim)]
-    set vss_taps($half,trim) [list $xp $cap_y(trim)]
-    mim_trunk $cap(trim,$half) top $xt
 
     set xp [mim_side $cap(bank,$half) top $out $cap_y(bank)]
     rect metal2 $xp [expr {$cap_y(bank) - 0.4}] [mx $side [expr {$x_bank + 2.5}]] [expr {$cap_y(bank) + 0.4}]
@@ -568,12 +564,10 @@ foreach side {-1 1} half {p n} {
     rect metal1 [mx $side [expr {$x_vdd - 0.5}]] [expr {[dict get $line_y vdd_en] - 0.4}] \
         [mx $side [expr {$x_vdd + 0.5}]] [expr {$t1 + 0.4}]
 
-    # capacitor vss taps out to the outer vertical
-    foreach which {c2 trim} {
-        lassign $vss_taps($half,$which) xp yp
-        rect metal2 $xp [expr {$yp - 0.4}] [mx $side [expr {$x_vss - 0.5}]] [expr {$yp + 0.4}]
-        rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$yp - 0.3}] [mx $side [expr {$x_vss + 0.3}]] [expr {$yp + 0.3}]
-    }
+    # c2 vss tap out to the outer vertical
+    lassign $vss_tap($half) xp yp
+    rect metal2 $xp [expr {$yp - 0.4}] [mx $side [expr {$x_vss - 0.5}]] [expr {$yp + 0.4}]
+    rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$yp - 0.3}] [mx $side [expr {$x_vss + 0.3}]] [expr {$yp + 0.3}]
 }
 
 # bank switch on the axis, plates on its two tracks

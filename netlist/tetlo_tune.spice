@@ -1,4 +1,4 @@
-* tetlo_tune: varactors, fixed trim and the switched bank for both tank nodes
+* tetlo_tune: varactors and the switched bank for both tank nodes
 
 .subckt tetlo_tune vdd vss tank_p tank_n vtune band vdd_en var_p var_n plate_p plate_n
 
@@ -19,15 +19,10 @@ xgate_bottom_p var_p vss vss sky130_fd_pr__res_high_po_0p35 l=25 $ 7.7 k at the 
 xgate_top_n vdd_en var_n vss sky130_fd_pr__res_high_po_0p35 l=10 $ as xgate_top_p
 xgate_bottom_n var_n vss vss sky130_fd_pr__res_high_po_0p35 l=25 $ as xgate_bottom_p
 
-* fixed trim
-* MIM, because an nfet with its gate on the tank would see vdd plus the swing from gate to body
-xtrim_p tank_p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF centres the high band top
-xtrim_n tank_n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ as xtrim_p
-
 * switched bank
-xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85 $ 0.39 pF for a 0.32 pF step
-xbank_n plate_n tank_n sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85 $ as xbank_p
-xswitch plate_p band plate_n vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 $ bank q near 80 on, 0.07 pF residue off
+xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 0.38 pF for a 0.32 pF step
+xbank_n plate_n tank_n sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ as xbank_p
+xswitch plate_p band plate_n vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ bank q near 60 on, 0.06 pF residue off
 
 * band inverter, on the enabled rail so that it draws nothing with en low
 xinv_up band_b band vdd_en vdd_en sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds band_b against the plate dividers
