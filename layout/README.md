@@ -48,7 +48,7 @@ a MIM.
 ## Labels
 
 Every port of `tetlo_core` is labelled in the top cell. The nets in
-`netlist/tetlo_core_probes.txt` are labelled with the same names on their channels, so the
+`netlist/tetlo_core_probes.txt` are labelled with the same names on their channels and lines, so the
 benches reach `xdut.s_p` and the others on the extracted netlist. A name in that list with no
 place in the layout stops the script.
 
