@@ -3,18 +3,18 @@ BENCHES := osc tune ccnf negres loop noise
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all typical sim test check-netlist signoff lock clean block crossings layout png
+.PHONY: all typical sim test check-netlist signoff lock clean block crossings layout extract png
 
 all: test typical
 
 # every bench at typical, without the mismatch samples
-typical:
+typical: extract
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # one bench at one corner
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -24,13 +24,14 @@ check-netlist:
 	tclsh scripts/check_netlist.tcl netlist/*.spice
 
 # the whole sign-off, as ci runs it
-signoff:
+signoff: extract
 	signoff run $(CONFIG)
+	signoff run signoff/tetlo_core.toml
 
 # the shortest benches at the crossings of the ranges, outside ci
 CROSSINGS := ss_cold_1v9 ff_hot_1v7 ff_cold_1v9 ff_hot_1v7_high ss_cold_1v9_low ss_hot_1v7_high
 CROSSING_BENCHES := negres tune osc
-crossings:
+crossings: extract
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
@@ -59,6 +60,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tetlo_core.tcl > build/layout.log 2>&1 \
 	  || { tail -20 build/layout.log; exit 1; }
 	@test -s build/layout/tetlo_core.gds || { tail -20 build/layout.log; exit 1; }
+
+# the extracted core with its parallel fingers merged, for the whole-circuit benches
+extract: layout
+	signoff extract signoff/tetlo_core.toml tetlo_core > build/extract.log 2>&1 \
+	  || { tail -20 build/extract.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/tetlo_core.spice build/layout/tetlo_core.merged.spice
 
 # picture of the drawn core for the docs
 png: layout
