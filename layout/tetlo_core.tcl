@@ -8,7 +8,7 @@ set rt_w 20;   set rt_l 5.2
 set cf 26;     set c2 18.8;   set cx 18
 set rg_l 34;    set rg_width 1p41
 set var_w 280; set var_l 0.5; set var_nf 70; set var_parts 2
-set couple 30;   set bank 14.2
+set couple 30;   set bank 14.2;   set trim 0
 set switch_w 120; set switch_l 0.15; set switch_nf 24
 set inv_up_w 4; set inv_down_w 0.5; set inv_l 0.15
 set gate_top_l 11; set gate_bottom_l 21; set plate_l 75
@@ -273,6 +273,13 @@ set cap_cell(c2) [generate cap_mim_m3_1 w $c2 l $c2]
 set cap_cell(cf) [generate cap_mim_m3_1 w $cf l $cf]
 set cap_cell(cx) [generate cap_mim_m3_1 w $cx l $cx]
 set cap_cell(bank) [generate cap_mim_m3_1 w $bank l $bank]
+set column {c2 cf cx bank couple}
+
+# a fixed trim, when there is one, sits between cx and the bank
+if {$trim > 0} {
+    set cap_cell(trim) [generate cap_mim_m3_1 w $trim l $trim]
+    set column {c2 cf cx trim bank couple}
+}
 set cap_cell(couple) [generate cap_mim_m3_1 w $couple l $couple]
 set widest [tcl::mathfunc::max $c2 $cf $cx $bank $couple]
 
@@ -415,7 +422,7 @@ proc mim_up {info side} {
 set y_b [expr {$rr_top + 6.0}]
 set y_caps [expr {$y_b + 1.0}]
 set y $y_caps
-foreach name {c2 cf cx bank couple} {
+foreach name $column {
     lassign [extent [shapes $cap_cell($name) mimcap]] c0 c1 c2x c3
     foreach side {-1 1} half {p n} {
         place ${name}_$half $cap_cell($name) [mx $side [expr {$x_tank - 0.5 * ($c0 + $c2x)}]] [expr {$y - $c1}] [expr {$side > 0}]
@@ -450,6 +457,12 @@ foreach side {-1 1} half {p n} other {n p} {
     to_channel $xp [mx [expr {-$side}] $x_g] [list [expr {$yg - 0.4}] [expr {$yg + 0.4}]]
     set g_top($other) [expr {$yg + 0.4}]
     mim_trunk $cap(cx,$half) top $xt
+
+    if {$trim > 0} {
+        set xp [mim_side $cap(trim,$half) bottom $out $cap_y(trim)]
+        lappend vss_tap($half) $xp $cap_y(trim)
+        mim_trunk $cap(trim,$half) top $xt
+    }
 
 
     set xp [mim_side $cap(bank,$half) top $out $cap_y(bank)]
@@ -564,10 +577,11 @@ foreach side {-1 1} half {p n} {
     rect metal1 [mx $side [expr {$x_vdd - 0.5}]] [expr {[dict get $line_y vdd_en] - 0.4}] \
         [mx $side [expr {$x_vdd + 0.5}]] [expr {$t1 + 0.4}]
 
-    # c2 vss tap out to the outer vertical
-    lassign $vss_tap($half) xp yp
-    rect metal2 $xp [expr {$yp - 0.4}] [mx $side [expr {$x_vss - 0.5}]] [expr {$yp + 0.4}]
-    rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$yp - 0.3}] [mx $side [expr {$x_vss + 0.3}]] [expr {$yp + 0.3}]
+    # capacitor vss taps out to the outer vertical
+    foreach {xp yp} $vss_tap($half) {
+        rect metal2 $xp [expr {$yp - 0.4}] [mx $side [expr {$x_vss - 0.5}]] [expr {$yp + 0.4}]
+        rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$yp - 0.3}] [mx $side [expr {$x_vss + 0.3}]] [expr {$yp + 0.3}]
+    }
 }
 
 # bank switch on the axis, plates on its two tracks
