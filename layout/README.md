@@ -17,7 +17,7 @@ and half n on the right.
 |---|---|
 | bottom centre | switching devices M1 (each half as two parts, placed p n n p), with the feedback devices M3 above them in the same order |
 | beside the rows | m3 channels for `g`, `s` and `t` of each half, then the sampling resistor Rr as two series legs and the tail resistor Rt below them |
-| above each channel | a column of MIM capacitors under the tank trunk: C2, Cf, Cx, bank, coupling |
+| above each channel | a column of MIM capacitors under the tank trunk: C2, Cf, Cx, the fixed trim when its size is not 0, bank, coupling |
 | top | the varactors, each drawn as stacked parts whose vtune tracks meet on the axis |
 | axis | band inverter at the bottom, bank switch at the bank level |
 | outer edges | res_high_po bias resistors and gate loads, and the vss and vdd_en verticals |
