@@ -8,10 +8,10 @@ set rt_w 20;   set rt_l 5.2
 set cf 26;     set c2 18.8;   set cx 18
 set rg_l 34;    set rg_width 1p41
 set var_w 280; set var_l 0.5; set var_nf 70; set var_parts 2
-set couple 30;   set bank 14.2;   set trim 0
+set couple 30;   set bank 14;     set trim 0
 set switch_w 120; set switch_l 0.15; set switch_nf 24
 set inv_up_w 4; set inv_down_w 0.5; set inv_l 0.15
-set gate_top_l 11; set gate_bottom_l 21; set plate_l 75
+set gate_top_l 10; set gate_bottom_l 25; set plate_l 75
 
 set root [pwd]
 set out [file join $root build layout]

@@ -15,15 +15,15 @@ xcouple_n var_n tank_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xcouple_p
 
 * varactor gate bias
 * The tap sits below the c-v centre to keep the gate within 1.98 V of vss at vtune 1.6 V,
-* where the depleted varactor leaves about 0.85 of the tank swing on the gate.
-xgate_top_p vdd_en var_p vss sky130_fd_pr__res_high_po_0p35 l=11 $ 0.65 tap of vdd_en
-xgate_bottom_p var_p vss vss sky130_fd_pr__res_high_po_0p35 l=21 $ 8 k at the gate, settles in about 20 ns
-xgate_top_n vdd_en var_n vss sky130_fd_pr__res_high_po_0p35 l=11 $ as xgate_top_p
-xgate_bottom_n var_n vss vss sky130_fd_pr__res_high_po_0p35 l=21 $ as xgate_bottom_p
+* where the depleted varactor leaves about 0.8 of the tank swing on the gate.
+xgate_top_p vdd_en var_p vss sky130_fd_pr__res_high_po_0p35 l=10 $ 0.7 tap of vdd_en
+xgate_bottom_p var_p vss vss sky130_fd_pr__res_high_po_0p35 l=25 $ 7.7 k at the gate, settles in about 20 ns
+xgate_top_n vdd_en var_n vss sky130_fd_pr__res_high_po_0p35 l=10 $ as xgate_top_p
+xgate_bottom_n var_n vss vss sky130_fd_pr__res_high_po_0p35 l=25 $ as xgate_bottom_p
 
 * switched bank
-xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ 0.41 pF for a 0.32 pF step
-xbank_n plate_n tank_n sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ as xbank_p
+xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF for a 0.32 pF step
+xbank_n plate_n tank_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ as xbank_p
 xswitch plate_p band plate_n vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ bank q near 60 on, 0.06 pF residue off
 
 * band inverter, on the enabled rail so that it draws nothing with en low
