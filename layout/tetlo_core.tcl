@@ -283,7 +283,8 @@ if {$trim > 0} {
 set cap_cell(couple) [generate cap_mim_m3_1 w $couple l $couple]
 set widest [tcl::mathfunc::max $c2 $cf $cx $bank $couple]
 
-set x_tank [expr {-$row_half - 2.5}]
+# the columns keep clear of the axis, where the band and vtune lines run on metal3
+set x_tank [expr {-max($row_half + 2.5, $widest / 2.0 + 4.5)}]
 set x_g [expr {$x_tank - $widest / 2.0 - 0.2 - 1.34 - 2.4}]
 set x_s [expr {$x_g - 2.0}]
 set x_t [expr {$x_s - 2.0}]
@@ -419,7 +420,7 @@ proc mim_up {info side} {
     list $x $y
 }
 
-set y_b [expr {$rr_top + 6.0}]
+set y_b [expr {max($rr_top, [lindex [dict get $s_tracks p] 1]) + 6.0}]
 set y_caps [expr {$y_b + 1.0}]
 set y $y_caps
 foreach name $column {
@@ -550,7 +551,8 @@ foreach side {-1 1} half {p n} {
         set yl [dict get $line_y $low]
         rect metal1 [expr {$xc - 0.15}] [expr {$yl - 0.4}] [expr {$xc + 0.15}] [expr {[lindex $pad_low 1] + 0.3}]
         rect via1 [expr {$xc - 0.13}] [expr {$yl - 0.3}] [expr {$xc + 0.13}] [expr {$yl + 0.3}]
-        rect metal1 [expr {$xc - 0.15}] [expr {min($yh, [lindex $pad_high 3]) - 0.4}] [expr {$xc + 0.15}] [expr {$yh + 0.4}]
+        rect metal1 [expr {$xc - 0.15}] [expr {min($yh - 0.4, [lindex $pad_high 1] + 0.3)}] \
+            [expr {$xc + 0.15}] [expr {max($yh + 0.4, [lindex $pad_high 3] - 0.3)}]
         rect via1 [expr {$xc - 0.13}] [expr {$yh - 0.3}] [expr {$xc + 0.13}] [expr {$yh + 0.3}]
         set res_x($name,$half) $xc
         incr k
@@ -653,11 +655,12 @@ rect metal2 [expr {$inner_down - 0.13}] [expr {$y_inv - 0.2}] [expr {$inner_up +
 stack 2 3 0.6 [expr {$y_inv - 0.2}] 1.0 [expr {$y_inv + 0.2}]
 drop 0.8 $y_inv [dict get $line_y band_b]
 
-# switch ring down to the vss line
-rect metal1 5.7 [expr {[lindex $switch_ring 0] - 0.5}] 6.7 [lindex $switch_ring 1]
-stack 1 3 5.8 [expr {[lindex $switch_ring 0] - 0.44}] 6.6 [expr {[lindex $switch_ring 1] - 0.03}]
-rect metal3 5.8 [dict get $line_y vss] 6.6 [lindex $switch_ring 1]
-stack 2 3 5.8 [expr {[dict get $line_y vss] - 0.3}] 6.6 [expr {[dict get $line_y vss] + 0.3}]
+# switch ring out to the left vss vertical, under the bank
+lassign $switch_ring r1 r3
+rect metal1 -0.5 [expr {$r1 - 0.5}] 0.5 $r3
+rect via1 -0.4 [expr {$r1 - 0.44}] 0.4 [expr {$r3 - 0.03}]
+rect metal2 [expr {$x_vss - 0.5}] [expr {$r1 - 0.5}] 0.5 [expr {$r3 + 0.03}]
+rect via1 [expr {$x_vss - 0.3}] [expr {$r1 - 0.44}] [expr {$x_vss + 0.3}] [expr {$r3 - 0.03}]
 
 # channels
 foreach side {-1 1} half {p n} {
