@@ -3,7 +3,7 @@
 .subckt tetlo_tune vdd vss tank_p tank_n vtune band vdd_en var_p var_n plate_p plate_n
 
 * varactors, source and drain on vtune
-xvar_p vtune var_p vtune vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88 $ 0.40 pF large-signal swing behind the coupling cap
+xvar_p vtune var_p vtune vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88 $ 0.4 pF large-signal swing behind the coupling cap
 xvar_n vtune var_n vtune vss sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88 $ as xvar_p
 
 * coupling capacitors
@@ -22,7 +22,7 @@ xgate_top_n vdd_en var_n vss sky130_fd_pr__res_high_po_0p35 l=10 $ as xgate_top_
 xgate_bottom_n var_n vss vss sky130_fd_pr__res_high_po_0p35 l=25 $ as xgate_bottom_p
 
 * switched bank
-xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF for a 0.32 pF step
+xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF, a 0.31 pF step once the plates are wired
 xbank_n plate_n tank_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ as xbank_p
 xswitch plate_p band plate_n vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ bank q near 60 on, 0.06 pF residue off
 
