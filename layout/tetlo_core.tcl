@@ -1,11 +1,11 @@
 # run from the project root through make layout, which writes build/layout
 
 # device sizes (um), as in the netlist
-set m1_w 300;  set m1_l 0.15; set m1_nf 30
+set m1_w 160;  set m1_l 0.15; set m1_nf 16
 set m3_w 200;  set m3_l 0.5;  set m3_nf 20
 set rr_w 10;   set rr_l 56
 set rt_w 20;   set rt_l 5.2
-set cf 26;     set c2 18.8;   set cx 18
+set cf 26;     set c2 18.8;   set cx 19
 set rg_l 34;    set rg_width 1p41
 set var_w 280; set var_l 0.5; set var_nf 70; set var_parts 2
 set couple 30;   set bank 14;     set trim 0
