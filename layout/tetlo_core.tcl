@@ -8,7 +8,7 @@ set rt_w 20;   set rt_l 5.2
 set cf 26;     set c2 18.8;   set cx 19
 set rg_l 34;    set rg_width 1p41
 set var_w 416; set var_l 0.5; set var_nf 104; set var_parts 4
-set couple 25.6; set bank 13.6
+set couple 25.6; set bank 13.6;   set trim 0
 set switch_w 120; set switch_l 0.15; set switch_nf 24
 set inv_up_w 4; set inv_down_w 0.5; set inv_l 0.15
 set gate_top_l 5; set gate_bottom_l 12.5; set plate_l 75
@@ -273,10 +273,18 @@ set cap_cell(c2) [generate cap_mim_m3_1 w $c2 l $c2]
 set cap_cell(cf) [generate cap_mim_m3_1 w $cf l $cf]
 set cap_cell(cx) [generate cap_mim_m3_1 w $cx l $cx]
 set cap_cell(bank) [generate cap_mim_m3_1 w $bank l $bank]
+set column {c2 cf cx bank couple}
+
+# a fixed trim, when there is one, sits between cx and the bank
+if {$trim > 0} {
+    set cap_cell(trim) [generate cap_mim_m3_1 w $trim l $trim]
+    set column {c2 cf cx trim bank couple}
+}
 set cap_cell(couple) [generate cap_mim_m3_1 w $couple l $couple]
 set widest [tcl::mathfunc::max $c2 $cf $cx $bank $couple]
 
-set x_tank [expr {-$row_half - 2.5}]
+# the columns keep clear of the axis, where the band and vtune lines run on metal3
+set x_tank [expr {-max($row_half + 2.5, $widest / 2.0 + 4.5)}]
 set x_g [expr {$x_tank - $widest / 2.0 - 0.2 - 1.34 - 2.4}]
 set x_s [expr {$x_g - 2.0}]
 set x_t [expr {$x_s - 2.0}]
@@ -412,10 +420,10 @@ proc mim_up {info side} {
     list $x $y
 }
 
-set y_b [expr {$rr_top + 6.0}]
+set y_b [expr {max($rr_top, [lindex [dict get $s_tracks p] 1]) + 6.0}]
 set y_caps [expr {$y_b + 1.0}]
 set y $y_caps
-foreach name {c2 cf cx bank couple} {
+foreach name $column {
     lassign [extent [shapes $cap_cell($name) mimcap]] c0 c1 c2x c3
     foreach side {-1 1} half {p n} {
         place ${name}_$half $cap_cell($name) [mx $side [expr {$x_tank - 0.5 * ($c0 + $c2x)}]] [expr {$y - $c1}] [expr {$side > 0}]
@@ -450,6 +458,12 @@ foreach side {-1 1} half {p n} other {n p} {
     to_channel $xp [mx [expr {-$side}] $x_g] [list [expr {$yg - 0.4}] [expr {$yg + 0.4}]]
     set g_top($other) [expr {$yg + 0.4}]
     mim_trunk $cap(cx,$half) top $xt
+
+    if {$trim > 0} {
+        set xp [mim_side $cap(trim,$half) bottom $out $cap_y(trim)]
+        lappend vss_tap($half) $xp $cap_y(trim)
+        mim_trunk $cap(trim,$half) top $xt
+    }
 
 
     set xp [mim_side $cap(bank,$half) top $out $cap_y(bank)]
@@ -537,7 +551,8 @@ foreach side {-1 1} half {p n} {
         set yl [dict get $line_y $low]
         rect metal1 [expr {$xc - 0.15}] [expr {$yl - 0.4}] [expr {$xc + 0.15}] [expr {[lindex $pad_low 1] + 0.3}]
         rect via1 [expr {$xc - 0.13}] [expr {$yl - 0.3}] [expr {$xc + 0.13}] [expr {$yl + 0.3}]
-        rect metal1 [expr {$xc - 0.15}] [expr {min($yh, [lindex $pad_high 3]) - 0.4}] [expr {$xc + 0.15}] [expr {$yh + 0.4}]
+        rect metal1 [expr {$xc - 0.15}] [expr {min($yh - 0.4, [lindex $pad_high 1] + 0.3)}] \
+            [expr {$xc + 0.15}] [expr {max($yh + 0.4, [lindex $pad_high 3] - 0.3)}]
         rect via1 [expr {$xc - 0.13}] [expr {$yh - 0.3}] [expr {$xc + 0.13}] [expr {$yh + 0.3}]
         set res_x($name,$half) $xc
         incr k
@@ -564,10 +579,11 @@ foreach side {-1 1} half {p n} {
     rect metal1 [mx $side [expr {$x_vdd - 0.5}]] [expr {[dict get $line_y vdd_en] - 0.4}] \
         [mx $side [expr {$x_vdd + 0.5}]] [expr {$t1 + 0.4}]
 
-    # c2 vss tap out to the outer vertical
-    lassign $vss_tap($half) xp yp
-    rect metal2 $xp [expr {$yp - 0.4}] [mx $side [expr {$x_vss - 0.5}]] [expr {$yp + 0.4}]
-    rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$yp - 0.3}] [mx $side [expr {$x_vss + 0.3}]] [expr {$yp + 0.3}]
+    # capacitor vss taps out to the outer vertical
+    foreach {xp yp} $vss_tap($half) {
+        rect metal2 $xp [expr {$yp - 0.4}] [mx $side [expr {$x_vss - 0.5}]] [expr {$yp + 0.4}]
+        rect via1 [mx $side [expr {$x_vss - 0.3}]] [expr {$yp - 0.3}] [mx $side [expr {$x_vss + 0.3}]] [expr {$yp + 0.3}]
+    }
 }
 
 # bank switch on the axis, plates on its two tracks
@@ -639,11 +655,12 @@ rect metal2 [expr {$inner_down - 0.13}] [expr {$y_inv - 0.2}] [expr {$inner_up +
 stack 2 3 0.6 [expr {$y_inv - 0.2}] 1.0 [expr {$y_inv + 0.2}]
 drop 0.8 $y_inv [dict get $line_y band_b]
 
-# switch ring down to the vss line
-rect metal1 5.7 [expr {[lindex $switch_ring 0] - 0.5}] 6.7 [lindex $switch_ring 1]
-stack 1 3 5.8 [expr {[lindex $switch_ring 0] - 0.44}] 6.6 [expr {[lindex $switch_ring 1] - 0.03}]
-rect metal3 5.8 [dict get $line_y vss] 6.6 [lindex $switch_ring 1]
-stack 2 3 5.8 [expr {[dict get $line_y vss] - 0.3}] 6.6 [expr {[dict get $line_y vss] + 0.3}]
+# switch ring out to the left vss vertical, under the bank
+lassign $switch_ring r1 r3
+rect metal1 -0.5 [expr {$r1 - 0.5}] 0.5 $r3
+rect via1 -0.4 [expr {$r1 - 0.44}] 0.4 [expr {$r3 - 0.03}]
+rect metal2 [expr {$x_vss - 0.5}] [expr {$r1 - 0.5}] 0.5 [expr {$r3 + 0.03}]
+rect via1 [expr {$x_vss - 0.3}] [expr {$r1 - 0.44}] [expr {$x_vss + 0.3}] [expr {$r3 - 0.03}]
 
 # channels
 foreach side {-1 1} half {p n} {
