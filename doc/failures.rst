@@ -21,8 +21,8 @@ With Cx at 1.4 pF the gate followed the opposite tank node almost one to one, an
 drain-gate voltage of M1 reached 2.14 V at tt and 2.40 V at ff_hot in exploration
 transients. Cx was cut to 0.66 pF and Rr raised to 337 ohm, which brought it to 1.93 V at
 ff_hot in the same exploration. In the whole circuit the osc bench still reads 2.03 V at
-ff_hot, band 0, vtune 1.6 V (``signoff sim signoff/tetlo.toml osc --corner ff_hot``), so this
-stays open for the corner work.
+ff_hot, band 0, vtune 1.6 V (``signoff sim signoff/tetlo.toml osc --corner ff_hot``). The
+corner work below closed it.
 
 Slow gate charge
 ----------------
@@ -50,7 +50,7 @@ Bands at the corners
 
 The tuning plan was sized at tt only. At ss_cold the high band's top reads 2.492 GHz
 (limit 2.50) and at ff_hot the low band's bottom reads 2.461 GHz (limit 2.38). The fixed
-trim is a MIM, which moves with the MIM corner. This stays open for the corner work.
+trim is a MIM, which moves with the MIM corner. The corner work below closed it.
 
 Buffer pair in triode
 ---------------------
@@ -107,3 +107,123 @@ Bench faults
   the control block and clears them before ``.noise``.
 - The common-mode resonance lay outside the first negres sweep (1.8 to 3.2 GHz); the sweep
   is now 1 to 5 GHz.
+
+Corners and the drawn core
+==========================
+
+Drain-gate figure read in the off state
+---------------------------------------
+
+The first osc deck took M1's largest drain-gate voltage over the whole record, which with en
+low is vdd over a gate at 0 V (1.8 V at tt), so the running stress was hidden under the
+supply. The figure is now measured in ``meas/osc.tcl`` from the end of each half's gate ramp,
+and the worse half is taken. The off state never exceeds vdd.
+
+Oxide at the cold 1.9 V crossings
+---------------------------------
+
+On the first cut M1's drain-gate voltage reached 2.21 V at ff_cold_1v9 and 2.12 V at
+ss_cold_1v9_low, where low resistors raise Id1 and the tank amplitude. A smaller Cx or a
+larger Rt cost ratio faster than they cut the stress (a 100 ohm Rt raised Id1 through M3's
+body effect). Raising the source-divider share from 0.27 to 0.42 cut the amplitude per mA by
+about 20% for 4 to 7% of ratio, and a lower Rr bought the ratio back. A first version of
+that fix looked better than it was because it also lowered the frequency by 3.7%, which
+raises the coil loss. It was judged again at the same frequency.
+
+Gate-load noise plateau
+-----------------------
+
+With 20 kohm gate loads and Rr at 271 ohm, M3 ran at about 20 uA and its shot noise raised
+the core's current noise from 1 to 40 MHz above twice the carrier-band level. The noise
+measurement's flicker-corner rule then read 70.8 MHz and the 1 MHz estimate fell to
+-101.9 dBc/Hz. The gate loads are 8.1 kohm, which runs M3 near 50 uA. Below about 8 kohm M3
+rectifies too little of the carrier on ``s`` to hold the amplitude at the cold 1.9 V
+crossings.
+
+Loop margin read a full turn high
+---------------------------------
+
+When T started at +180 deg instead of -180 deg, ``loop::analyse`` read the margin 360 deg
+high, and one RC variant printed 388 deg. A positive starting phase is now taken 360 deg
+lower, so a lag past the start reads as lost margin, and a test covers that case.
+
+Large feedback device and the loop margin
+-----------------------------------------
+
+M3 at 4 to 16 times M1's gate area lowered its flicker noise but took the loop's margin
+from 74 deg to 46 deg (1200/0.6 um) and to 15 to 20 deg (280/2.6 um), because the lag grows
+with M3's length. ``ccnf_noise`` stays unmet (attempts record).
+
+Varactor gate past the oxide rating
+-----------------------------------
+
+The first cut's varactor gate reached 2.01 V from gate to body at vtune 1.6 V in the tuning
+block deck, which had checked only gate to channel. With the gate tap at 0.86 of the
+enabled rail and the varactor depleted, about 0.78 of the tank swing sits on the gate. The
+tap is 0.70, and the tune bench prints both gate-to-channel and gate-to-body voltages.
+
+Overlap at the slow hot crossing
+--------------------------------
+
+With the varactor tap at 0.65 the overlap fell to 17.7 MHz at ss_hot_1v7_high, because the
+bank MIM grows about 14% at high capacitance while the varactor swing does not, and at ss the
+varactor is not fully inverted at the trough of the swing. The tap went back to 0.70 and the
+bank was cut.
+
+Extracted parasitics far above the estimates
+--------------------------------------------
+
+The first extraction of the drawn core put the bands 4.7% (bottom) to 7.6% (top) below the
+schematic at tt, and the negres ratio fell from 2.88 to 2.46. The first cut's estimates
+(120 fF a tank node, 25 to 40 fF on the inner nodes) missed M1's interleaved source and
+drain straps (about 100 fF from ``s`` to the tank), the varactor-gate routing (about 67 fF to
+vss) and the MIM bottom plates. A larger source divider (Cf 1.37 pF) had added 0.155 pF a
+side as well. The fix came from three sides: the varactor-gate and plate bias resistors were
+moved next to their capacitors (about 30 fF less on each), the fixed trim was removed, and M1
+was narrowed from 300 to 160 um, which removes its share of Cgs, Cgd, the drain junction and
+the source straps and raised the band top at tt from 2.504 to 2.637 GHz without losing
+ratio.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Magic writes every finger as its own transistor, so the whole circuit on the extracted core
+ran an osc transient in about 8 minutes against 40 s on the schematic. ``make extract`` now
+merges the parallel fingers of the extracted netlist into multi-finger devices
+(``scripts/merge_fingers.tcl``), which the models configuration simulates. The merged and
+unmerged netlists gave 2.4101 and 2.4074 GHz at tt.
+
+Slow varactor-gate bias
+-----------------------
+
+With 7.7 kohm at the varactor gate and the larger coupling capacitor, the gate bias settled
+with about 25 ns, and the ccnf bench's first zero-level window (80 to 160 ns) read 224 kHz
+above the later ones. Its resolution at ``s`` became 4 kHz/uA and the held shift failed the
+8 x resolution rule. The bias resistors were halved (3.9 kohm at the gate), which brought
+the resolution to 168 Hz/uA for 0.6% of negres ratio.
+
+Choke hold off its bias
+-----------------------
+
+On some cores the held gate settled 5 to 6 mV away from the level measured with CCNF,
+because the hold's 400 ohm carries the gate's rectified current, and the ccnf bench stopped
+with its hold check. The bench now corrects each hold source once by its own error before
+checking.
+
+Layout
+------
+
+- The kit's MIM generator draws a metal4 strip for the bottom plate on the cell's +x side
+  for a single capacitor, whatever ``bconnect`` says, and the bank's top-plate tap crossed
+  it and shorted the bank to the tank. Top-plate taps now leave over the upper edge.
+- The pfet ring's via stack was 0.27 um, under via2's 0.28 um minimum. It connected in the
+  .mag, but no cut reached the GDS, and LVS on the GDS found the n-well open. The stack is
+  0.5 um.
+- A switch track with the wrong mirror sign, a band gate track short of its strap, and the
+  n-side tail channel stopping at the p side's track height each left an open, found by LVS.
+- Re-running the script loaded the previous run's cell and placed every device twice. The
+  script now clears its output folder first.
+- A trial with Rr drawn 46 um long shorted ``g_p`` to ``s_p``, found by LVS. That size was
+  not used, and the script was not mended for it. Runs of the script at other sizes (M1 100
+  to 360 um, M3 length 0.15 to 2 um, caps 8 to 30 um) found and fixed five more
+  collisions.
