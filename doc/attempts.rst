@@ -107,8 +107,25 @@ attempt reaches 0 dB at every corner, as the analysis predicts. The CCNF shift s
 -13 to -21 kHz/uA in every variant, while the held shift changes sign between circuits and
 corners, so the figure is set mostly by the reference.
 
-Best figure: +1.6 dB (attempt 1, ff_hot). Worst-corner figure of the best circuit:
--3.5 dB (attempt 1, tt). The row stays pending, printed as unmet.
+Present core
+~~~~~~~~~~~~
+
+After the attempts the core was re-sized for the tank's capacitance budget (M1 160/0.15 um,
+Cx 0.73 pF, the rest as in attempts 2 and 3) and is judged on its extraction. Run: the
+ccnf bench in the whole sign-off run on commit 40129ce.
+
+==========  ============  ============  ==========  ===========
+Corner      held (Hz/uA)  CCNF (Hz/uA)  resolution  suppression
+==========  ============  ============  ==========  ===========
+tt          22165         -9378         213         +7.5 dB
+ss_cold     12108         -17223        629         -3.1 dB
+ff_hot      11211         -10876        104         +0.3 dB
+==========  ============  ============  ==========  ===========
+
+Over the ten mismatch samples at tt it reads +6.9 to +7.8 dB, so the mismatch row is met.
+The row itself is met at tt only, because the held shift happens to be large there. The
+CCNF shift is again -9 to -17 kHz/uA. The row stays pending, printed as unmet, with its
+best worst-corner figure -3.1 dB (present core, ss_cold).
 
 ccnf_noise
 ----------
@@ -140,3 +157,7 @@ loop bandwidth with two to three times the gate load gained only 3 to 4 deg. Rea
 at ff_hot would take about 1700 um2 of M3 with at least 45 deg of margin, and no such
 design was found. The row stays pending with its best figure, +5.5 dB at ff_hot with a
 loop that is not stable enough to use, and -1.8 dB at ff_hot on the present core.
+
+The present core (M1 160 um, Cx 0.73 pF, M3 200/0.5 um) reads 2.0, 3.0 and 1.0 dB at tt,
+ss_cold and ff_hot in the whole sign-off run on commit 40129ce. The rise over the first cut
+is what the narrower M1's larger flicker noise would give, which no separate run checked.

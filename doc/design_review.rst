@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and
-the plan. Their findings R1 to R11, and S1 and S2 from a second reading of the plan, are
-kept below with the fix taken, the test or run that covers each, and its present result.
-Every present result is from the first cut on the schematic with estimated wire loads. The
-runs are the benches of ``signoff run signoff/tetlo.toml`` on a clean clone of commit
-0302b26, as ``.ci/run`` calls it, unless the entry says otherwise.
+the plan. Their findings R1 to R11, S1 and S2 from a second reading of the plan, and R12 to
+R17 from the review of the first cut are kept below with the fix taken, the test or run
+that covers each, and its present result. Present results are from the drawn core,
+extracted with its parallel fingers merged, in the whole sign-off run
+``signoff run signoff/tetlo.toml`` on commit 40129ce (run ``R-full`` below), unless the entry names another run. ``R-cross`` is the crossing run
+of ``doc/crossings.rst`` on the same commit. The CI run on a clean clone of the next commit,
+7713401, which changes no netlist, bench or measurement, printed the same figures where they
+were compared (osc at tt, tune at ss_cold, ccnf at ff_hot, noise at tt, loop at ss_cold and
+the core row at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -19,90 +23,92 @@ runs are the benches of ``signoff run signoff/tetlo.toml`` on a clean clone of c
      - Test or run
      - Present result
    * - R1
-     - The small-gm Colpitts form overstated the negative conductance; the exact real
-       part of a common-gate half cannot reach the tank loss, so the core never starts.
+     - The small-gm Colpitts form overstated the negative conductance; the exact real part of a
+       common-gate half cannot reach the tank loss, so the core never starts.
      - critical
-     - The core is sized from simulated admittance. Each gate is driven from the opposite
-       tank node through Cx.
-     - negres at tt, ss_cold and ff_hot, both bands and both vtune ends (row
-       negative_resistance)
-     - Worst ratio 3.26 at tt, 3.31 at ss_cold, 3.20 at ff_hot (limit 2).
+     - The core is sized from simulated admittance. Each gate is driven from the opposite tank
+       node through Cx.
+     - negres at every corner, both bands and both vtune ends (row negative_resistance); the
+       core configuration's own row core_negative_resistance.
+     - Worst ratio 3.04 at tt, 2.96 at ss_cold, 3.11 at ff_hot (R-full); 2.21 at
+       ff_hot_1v7_high, the lowest crossing (R-cross). core.negres_ratio 3.05, 2.98 and
+       3.11 in signoff run signoff/tetlo_core.toml on the same commit.
    * - R2
-     - With grounded gates the in-phase mode has the same gain as the differential one,
-       and with the bank in it grows faster.
+     - With grounded gates the in-phase mode has the same gain as the differential one, and
+       with the bank in it grows faster.
      - critical
      - The Cx cross drive makes the core lossy in the common mode.
-     - negres prints the common-mode conductance at the common-mode resonance; osc prints
-       the tank phase, and the measurement refuses a run outside 180 +- 15 degrees.
-     - Common-mode conductance +7.5 mS at every corner; tank phase 180.0 to 180.1 degrees
-       at all three corners.
+     - negres prints the common-mode conductance; osc prints the tank phase, and the
+       measurement refuses a run outside 180 +- 15 degrees.
+     - Common-mode conductance +6.3 to +7.1 mS; tank phase 179.5 to 180.0 degrees over every
+       osc run and mismatch sample (R-full).
    * - R3
-     - Id1 = Vgs3/Rr moves with Vgs3 and with res_generic_po, so start-up and swing move
-       over the corners.
+     - Id1 = Vgs3/Rr moves with Vgs3 and with res_generic_po, so start-up and swing move over
+       the corners.
      - major
-     - Rr sets Id1 near 1.5 mA. The resistor and threshold trends partly cancel.
-     - negres, startup and swing at ff_hot; the crossing ff, 85 C, 1.7 V with high
-       resistors is not run yet.
-     - Ratio 3.20, start-up 16.9 ns and swing 0.68 V at ff_hot. The crossing stays
-       pending (key crossings).
+     - Rr 271 ohm and the source-divider share of 0.42 size Id1 for a ratio above 2 at the hot
+       1.7 V high-R crossing (R14).
+     - negres, startup and swing at every corner and at the crossings, among them ff, 85 C, 1.7
+       V with high resistors.
+     - At ff_hot_1v7_high: ratio 2.21, start-up 18.3 ns, swing 0.368 Vpp (R-cross).
    * - R4
-     - A core below the tank loss rings on noise with a settled envelope, so frequency,
-       start-up and harmonic rows would pass a dead core.
+     - A core below the tank loss rings on noise with a settled envelope, so frequency, start-
+       up and harmonic rows would pass a dead core.
      - major
      - Every frequency, start-up, swing and harmonic figure is printed only for a settled
        differential oscillation (0.1 V a side, last two windows within 2%, 180 +- 15
        degrees).
-     - tcltest cases with band-limited noise, a decaying sine and an in-phase pair; the
-       planted fault (Cx on its own drain) in negres.
-     - All three cases are refused, each with its own reason (``make test``). The planted
-       fault reads a ratio of -2.3 at tt.
+     - tcltest cases with band-limited noise, a decaying sine and an in-phase pair.
+     - All three cases are refused, each with its own reason (make test).
    * - R5
      - Varactor gates on the tank overstress the oxide, and bank plates biased at a rail
        overstress the switch or forward-bias its junctions.
      - major
-     - Varactor gates coupled through 0.75 pF of MIM and biased at 0.86 of the enabled
-       rail; plates at vss with the bank on and at vdd/2 with it off.
-     - The block deck ``make block DECK=tune CORNER=ff_hot`` (tuning network alone, 1.0 V
-       a side); the osc bench's device-voltage printout covers M1 only.
-     - Block deck at ff_hot with 1.0 V a side, above the 0.66 V that osc reads there:
-       varactor oxide 1.87 V, lowest plate 0.17 V, switch oxide 1.91 V.
+     - Varactor gates coupled through 1.33 pF of MIM and biased at 0.70 of the enabled rail;
+       plates at vss with the bank on and at vdd/2 with it off.
+     - The tune bench prints the largest varactor oxide voltage (gate to channel and gate to
+       body) and the lowest plate level at every band end.
+     - Varactor oxide at most 1.64 V over the corners (R-full) and 1.70 V at ss_cold_1v9_low
+       (R-cross); lowest plate -65 mV (ff_cold_1v9), so the switch junctions stay off.
    * - R6
-     - With M1's well tied to ``s`` the drain junction follows the injection, and the
-       first resolution rule could never pass.
+     - With M1's well tied to s the drain junction follows the injection, and the first
+       resolution rule could never pass.
      - major
-     - M1's body is on vss. The held shift must be at least 8 times the resolution, and a
-       CCNF shift below the resolution is floored there and printed as a bound.
-     - ccnf at tt, and tcltest cases for the floor and for a held shift under 8 times the
-       resolution.
-     - Resolution 63 Hz/uA against a held shift of 678 Hz/uA at ``t``. The run at vtune
-       0.2 V outside CI is not done.
+     - M1's body is on vss. The held shift must be at least 8 times the resolution, and a CCNF
+       shift below the resolution is floored there and printed as a bound.
+     - ccnf at every corner; tcltest cases for the floor and for a held shift under 8 times the
+       resolution; ccnf at vtune 0.2 V outside CI (signoff sim signoff/tetlo.toml ccnf
+       --corner tt --samples 0 --at vtune=0.2 on commit 7713401).
+     - At s the resolution is 104 to 629 Hz/uA against held shifts of 11.2 to 22.2 kHz/uA
+       (R-full). At vtune 0.2 V and tt the resolution is 92 Hz/uA against a held shift of -8.6 kHz/uA at s, and the row reads -6.4 dB at s and +10.0 dB at t.
    * - R7
-     - The tank amplitude of a current-limited core is far above the plan's guess, which
-       drives M1 into triode and overdrives the buffer.
+     - The tank amplitude of a current-limited core is far above the plan's guess, which drives
+       M1 into triode and overdrives the buffer.
      - major
-     - Id1 near 1.5 mA keeps the tank near 0.6 V a side; the buffer divides its input by
-       about 7.
-     - osc at every corner and tuning end prints the tank amplitude, H3 and M1's largest
-       drain-gate and drain-source voltages.
-     - Tank 0.46 to 0.66 V a side, H3 at most -37.2 dBc. M1's drain-gate voltage reaches
-       2.03 V at ff_hot, band 0, vtune 1.6 V, above 1.98 V (pending, key m1_drain_gate).
+     - The source divider and Rr hold the tank near 0.46 V a side at tt; the buffer divides its
+       input by about 7.
+     - osc at every corner and tuning end prints the tank amplitude, H3 and M1's largest drain-
+       gate and drain-source voltages.
+     - Tank 0.34 to 0.51 V a side, H3 at most -39.4 dBc (R-full); -33.1 dBc at ff_cold_1v9
+       (R-cross).
    * - R8
      - A small gate bypass is no RF ground, and charging a large one misses the start-up
        budget; an ideal source on the gate in the held reference is not the same core.
      - major
-     - The gate is driven through Cx and loaded by 20 kohm (about 36 ns). The held
-       reference holds each gate through a bench-only 300 nH choke.
-     - startup at every corner and tuning end; ccnf uses the choke hold.
-     - Start-up 14.3 to 30.7 ns over the three corners (limit 150). Gate ramp from en to
-       90% of the settled gate level: 13.6 to 15.2 ns at tt, 21.5 to 24.0 ns at ss_cold,
-       8.6 to 9.5 ns at ff_hot (osc in ``signoff run``).
+     - The gate is driven through Cx and loaded by 8.1 kohm. The held reference holds each gate
+       through a bench-only 300 nH choke.
+     - startup at every corner and tuning end; the osc measurement prints the gate ramp from en
+       to 90% of the gate's settled mean.
+     - Start-up at most 18.3 ns over the corners (R-full) and 20.1 ns at ss_hot_1v7_high
+       (R-cross); gate ramp 4.2 to 12.2 ns.
    * - R9
-     - MIM and junctions move over the corners while MOS gates do not, so the bands drift
-       out of range.
+     - MIM and junctions move over the corners while MOS gates do not, so the bands drift out
+       of range.
      - major
-     - Not fixed in the first cut: the trim is a MIM.
-     - tune at ss_cold and ff_hot
-     - Top 2.492 GHz at ss_cold and bottom 2.461 GHz at ff_hot, both unmet and pending.
+     - Closed with R15: the trim is gone, and the tuning network was re-centred on the
+       extracted core.
+     - tune at every corner and at the crossings.
+     - Met everywhere; see R15.
    * - R10
      - AC reads a core capacitance far from the oscillating one, which alone would break the
        model's 1% limit.
@@ -111,29 +117,93 @@ runs are the benches of ``signoff run signoff/tetlo.toml`` on a clean clone of c
      - The model bench, not built yet.
      - Pending (keys model and tetlo:spec:model_agreement).
    * - R11
-     - A Middlebrook source cannot be put in series with the loop, since the gate of M3 is
-       the node ``s`` inside the drawn core.
+     - A Middlebrook source cannot be put in series with the loop, since the gate of M3 is the
+       node s inside the drawn core.
      - major
-     - T = H_held/H_free - 1 from the drop across Rr with a current at ``t``, ``g`` free
-       and held.
-     - loop at every corner (row ccnf_phase_margin)
-     - Phase margin 75.3 degrees at tt, 80.2 at ss_cold, 71.9 at ff_hot; loop gain 19.4,
-       25.1 and 17.8 dB. The cross-check against the settling of a ccnf step is not done.
+     - T = H_held/H_free - 1 from the drop across Rr with a current at t, g free and held.
+     - loop at every corner (row ccnf_phase_margin); cross-checked once with the block deck
+       make block DECK=settle CORNER=tt on commit 7713401 (schematic), a 20 ps current
+       step at t with the tank held at vdd.
+     - Phase margin 76.7, 85.5 and 71.6 deg at tt, ss_cold and ff_hot; loop gain 22.7, 31.0 and
+       19.4 dB (R-full). The step settles to 63% in 0.96 ns against 0.99 ns from the
+       schematic's 160.8 MHz crossover, and to 0.8 ohm against 0.84 ohm from AC.
    * - S1
-     - The row names the switching-device sources, but the bench took its figure from the
-       tail node, where the loop works; at ``s`` the loop gives up the injected current.
+     - The row names the switching-device sources, but the bench took its figure from the tail
+       node, where the loop works; at s the loop gives up the injected current.
      - major
-     - The bench injects at both ``s`` and ``t`` and takes the smaller suppression.
-     - ccnf at tt
-     - -3.5 dB at ``s`` and +7.6 dB at ``t``; the row is unmet and pending (attempt 1 of 3
-       in the attempts record).
+     - Replaced by R12: the figure is the source site alone.
+     - ccnf at every corner.
+     - See R12.
    * - S2
-     - A sink on ``ibias`` with the reference branch switched off pulls ``ibias`` below vss
-       while the IP is disabled.
+     - A sink on ibias with the reference branch switched off pulls ibias below vss while the
+       IP is disabled.
      - major
-     - The reference branch conducts whatever ``en`` does; only the mirror outputs and the
-       enabled rail are switched. The off current is the 200 uA reference plus leakage.
-     - osc prints the supply current beyond the reference and the ``ibias`` level before
-       ``en`` rises.
-     - ``ibias`` at 0.65 V (tt), 0.38 V (ss_cold) and 0.97 V (ff_hot) with en low; the
-       current beyond the reference is 0.5, 0.2 and 5.1 uA.
+     - The reference branch conducts whatever en does; only the mirror outputs and the enabled
+       rail are switched.
+     - osc prints the ibias level before en rises (row ibias_off); the planted fault
+       reference_gated switches the reference with en.
+     - ibias at 0.65 V (tt) and 0.38 V (ss_cold) with en low (R-full). With the planted fault it reads -8.4, -14.5 and -4.2 V
+       at tt, ss_cold and ff_hot and fails ibias_off.
+   * - R12
+     - A current injected at s reaches the loop's sensing resistor exactly as M1's own current
+       does, so to first order the loop moves the channel current more than the held
+       core, and the row is out of reach for a current-sampling loop.
+     - critical
+     - ccnf.suppression_db is the figure at s alone, t printed beside it. Two more attempts,
+       changing what the loop senses and how it feeds back, are recorded with the first-
+       order analysis in doc/attempts.rst. The bench prints the shifts of the tank
+       amplitude and of the s, g and Rr-drop levels.
+     - ccnf at every corner and over ten mismatch samples; attempts 2 and 3 on scratch copies.
+     - +7.5 dB at tt, -3.1 dB at ss_cold, +0.3 dB at ff_hot, and +6.9 to +7.8 dB over the ten
+       samples at tt (R-full). The row is unmet and pending; the mismatch row is met.
+   * - R13
+     - CCNF exchanges M1's flicker noise for M3's, so the low-frequency current noise into the
+       tank is no lower with the loop than held.
+     - critical
+     - The project's row ccnf_noise (at least 6 dB at 10 kHz). M3 at 4 to 16 times M1's gate
+       area reached +4.0 to +5.5 dB at ff_hot but lost the loop's phase margin (46 deg
+       down to 15 deg), so M3 stays at 200/0.5 um.
+     - noise at every corner with the gates free and held through the choke; loop at every
+       corner.
+     - ccnf_noise 2.0, 3.0 and 1.0 dB at tt, ss_cold and ff_hot (R-full). Unmet and pending,
+       with its attempts recorded.
+   * - R14
+     - Id1 spreads over the crossings: the ratio falls to 2.34 at ff, 85 C, 1.7 V with high R
+       while M1's drain-gate voltage reaches 2.21 V at ff, -20 C, 1.9 V with low R.
+     - major
+     - The source divider share was raised from 0.27 to 0.42 (Cf 1.37 pF, C2 0.72 pF), which
+       cuts the amplitude per mA, and Rr was cut to 271 ohm; M1 was then narrowed to 160
+       um and Cx raised to 0.73 pF. The project's row m1_drain_gate (at most 1.98 V)
+       covers it.
+     - osc and negres at every corner, tuning end and crossing.
+     - M1 drain-gate at most 1.76 V (R-full) and 1.90 V at ff_cold_1v9 (R-cross); ratio at
+       least 2.21 (ff_hot_1v7_high).
+   * - R15
+     - The band ends move by -4.6% to +5.4% over the corners and crossings, so typical must
+       span 2.258 to 2.621 GHz with unequal bands.
+     - major
+     - Varactors 416/0.5 um behind 1.33 pF, a 0.38 pF bank, no trim, centred on the extracted
+       core after M1 was narrowed.
+     - tune at every corner and crossing, with the overlap where the MIM and MOS corners part
+       (ss_cold_1v9_low, ff_hot_1v7_high).
+     - tt spans 2.246 to 2.625 GHz. Band bottom at most 2.334 GHz (ff_hot), top at least 2.547
+       GHz (ss_cold), overlap at least 37.0 MHz (R-full); at the crossings 2.353 GHz,
+       2.530 GHz and 33.5 MHz (R-cross).
+   * - R16
+     - The gate loads were planned in the bias block while the first cut has them in the core,
+       and the varactor gates and bank plates had no labels, so extraction would lose
+       their nets.
+     - major
+     - The gate loads are in tetlo_core, in its schematic and its layout. The probed nets are
+       listed once in netlist/tetlo_core_probes.txt, which the layout script labels and
+       a tcltest holds every bench to; every bench checks its probes live.
+     - LVS of tetlo_core; the probes test in make test; every bench on the extracted core.
+     - LVS matches and DRC is clean in Magic and KLayout (signoff run signoff/tetlo_core.toml,
+       SIGNOFF PASS); the probes test passes; every bench reads its probes on the
+       extracted core (R-full).
+   * - R17
+     - With en low the first cut leaked 5.1 uA beyond the reference at ff_hot.
+     - minor
+     - The plan allows 10 uA, held by the project's row idd_off.
+     - osc prints the supply current beyond the reference before en rises, at every corner.
+     - 0.49 uA at tt and 5.14 uA at ff_hot (R-full); at most 3.4 uA at the crossings (R-cross).

@@ -15,7 +15,7 @@ into 300 ohm of tank. Rr was raised to 337 ohm, which sets Id1 near 1.5 mA and t
 near 0.6 V a side at every corner (osc bench: 0.46 to 0.66 V).
 
 Drain-gate voltage past 1.98 V with a large cross capacitor
-----------------------------------------------------------
+-----------------------------------------------------------
 
 With Cx at 1.4 pF the gate followed the opposite tank node almost one to one, and the
 drain-gate voltage of M1 reached 2.14 V at tt and 2.40 V at ff_hot in exploration
@@ -202,13 +202,17 @@ above the later ones. Its resolution at ``s`` became 4 kHz/uA and the held shift
 8 x resolution rule. The bias resistors were halved (3.9 kohm at the gate), which brought
 the resolution to 168 Hz/uA for 0.6% of negres ratio.
 
-Choke hold off its bias
------------------------
+Choke hold off its bias on the schematic
+----------------------------------------
 
-On some cores the held gate settled 5 to 6 mV away from the level measured with CCNF,
-because the hold's 400 ohm carries the gate's rectified current, and the ccnf bench stopped
-with its hold check. The bench now corrects each hold source once by its own error before
-checking.
+On the schematic with the first cut's estimated wire loads, the held gate settled 5.5 mV
+below the level measured with CCNF at tt, so the ccnf bench stopped with its hold check
+there and at ff_hot. A trial on a scratch copy corrected each hold source once by its own
+error, and the gate moved further off (from -5.5 to -9.9 mV): raising the hold source lowers
+the gate, because the loop still acts through the hold's 400 ohm. The bench was left as it
+is. The extracted core, on which the rows are judged, passes the check at every corner and
+mismatch sample. A stiffer hold would change the reference of the ccnf row, so it is left
+for a later review.
 
 Layout
 ------

@@ -8,58 +8,82 @@ side of the switching device does not move the oscillating device's bias. A MOS-
 and switched-MIM network tunes the tank, a pfet mirror biases the IP from a 200 uA bench
 current, and a resistively loaded differential pair drives the mixer gates.
 
-The present state is a first cut on the schematic (hand-written SPICE with estimated wire
-loads), working at typical. Corners, mismatch, layout and the behavioural model follow.
+The core (`tetlo_core`: both CCNF halves, their gate loads and the tuning network) is drawn
+by one Magic script and extracted, and every row of the whole circuit is judged on that
+extraction. The bias and the buffer stay schematic. The behavioural model and the
+datasheet are not built yet.
 
 ```
              vdd ─────────────┬──────────── coil centre tap (outside the IP)
                               │
   ibias ──► tetlo_bias ──vdd_en──► tetlo_core ◄──── tank_p / tank_n ──── coil 4 nH, Q 10
-  en    ──►    │                   (2 x tetlo_ccnf_half, gate loads, tetlo_tune)
+  en    ──►    │                   (2 x tetlo_ccnf_half, gate loads, tetlo_tune; drawn)
                └── vbn, vbg ──► tetlo_buffer ◄── tank (capacitive divider)
   band, vtune ─────────────────► tetlo_tune          │
                                                      └──► lo_p / lo_n ──► 100 fF + 30 fF per side
 ```
 
-## Results at typical
+## Results
 
-Figures are from the whole sign-off run `signoff run signoff/tetlo.toml`, as `.ci/run`
-calls it, on a clean clone of commit 0302b26. The tt column is typical (1.8 V, 27 C); the
-other column gives the worst of ss_cold (1.7 V, -20 C) and ff_hot (1.9 V, 85 C). Rows with
-a tuning end are the worst of band 0 and 1 at vtune 0.2 and 1.6 V. The verdict of that run
-is SIGNOFF OPEN: everything that fails is on `signoff/pending`.
+The extracted column is the whole sign-off run `signoff run signoff/tetlo.toml` of
+`.ci/run` on a clean clone of commit 7713401, with the drawn core extracted by `make
+extract` (Magic's capacitances, parallel fingers merged). Its verdict is SIGNOFF OPEN:
+everything that fails is on `signoff/pending`. The schematic column is the same benches run
+by `signoff sim` on the schematic of commit 8eded1c, whose netlists, benches and measurements
+equal those of 7713401, with the first cut's estimated wire loads
+(120 fF a tank node, 25 to 40 fF on the inner core nodes), which lie well below what the
+extraction finds, so its frequencies read about 5% high. The design is centred on the
+extraction. Each cell gives the figure at tt (1.8 V, 27 C) and then the worst of ss_cold
+(1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Rows with tuning ends
+take the worst of both bands at vtune 0.2 and 1.6 V. The crossings of the ranges are in
+`doc/crossings.rst`, where every row holds.
 
-| Row | Limit | tt | Other corners |
+| Row | Limit | Extracted: tt / worst corner | Schematic: tt / worst corner |
 |---|---|---|---|
-| osc_typical (vtune 0.9 V, band 0) | 2.3 to 2.7 GHz | 2.521 GHz | typical only |
-| osc_corners | 2.0 to 3.0 GHz | 2.351 to 2.595 GHz | met, 2.252 to 2.707 GHz |
-| band_bottom | at most 2.38 GHz | 2.351 GHz | unmet at ff_hot, 2.461 GHz |
-| band_top | at least 2.50 GHz | 2.595 GHz | unmet at ss_cold, 2.492 GHz |
-| band_overlap | at least 10 MHz | 20.7 MHz | met, 13.7 MHz at ss_cold |
-| ccnf_suppression | at least 6 dB | -3.5 dB (at s; +7.6 dB at t) | unmet, see below |
-| ccnf_suppression_mismatch | at least 6 dB, 10 samples | -3.8 to -3.3 dB | typical only |
-| ccnf_phase_margin | at least 45 deg | 75.3 deg | met, 71.9 deg at ff_hot |
-| negative_resistance | at least 2 | 3.26 | met, 3.20 at ff_hot |
-| startup | at most 150 ns | 21.8 ns | met, 30.7 ns at ss_cold |
-| swing | at least 0.3 Vpp | 0.722 Vpp | met, 0.683 Vpp at ff_hot |
-| second_harmonic | at most -20 dBc | -82.4 dBc | met |
-| second_harmonic_mismatch | at most -20 dBc, 10 samples | -50.0 dBc | typical only |
-| third_harmonic | at most -20 dBc | -38.0 dBc | met, -37.2 dBc at ff_hot |
-| supply_current | at most 16 mA | 6.17 mA | typical only |
-| model_agreement | at most 1% | not built | |
-| phase_noise_1mhz (stretch, estimate) | at most -112 dBc/Hz | -118.9 dBc/Hz | -118.0 at ff_hot |
-| phase_noise_10khz (stretch, estimate) | at most -70 dBc/Hz | -62.4 dBc/Hz | unmet everywhere |
-| ibias_off (own row, en low) | at least 0.3 V | 0.653 V | met, 0.381 V at ss_cold |
+| osc_typical (vtune 0.9 V, band 0) | 2.3 to 2.7 GHz | 2.595 GHz | 2.725 GHz, missed |
+| osc_corners | 2.0 to 3.0 GHz | 2.246 to 2.625 / 2.167 to 2.710 GHz | 2.314 to 2.765 / 2.230 to 2.856 GHz |
+| band_bottom | at most 2.38 GHz | 2.246 / 2.334 GHz (ff_hot) | 2.314 / 2.408 GHz (ff_hot), missed |
+| band_top | at least 2.50 GHz | 2.625 / 2.547 GHz (ss_cold) | 2.765 / 2.681 GHz |
+| band_overlap | at least 10 MHz | 48.0 / 37.0 MHz (ss_cold) | 53.8 / 41.4 MHz |
+| ccnf_suppression | at least 6 dB | +7.5 / -3.1 dB (ss_cold), unmet | not measured at tt and ff_hot, +5.9 dB at ss_cold |
+| ccnf_suppression_mismatch | at least 6 dB, 10 samples | +6.9 to +7.8 dB | not measured |
+| ccnf_phase_margin | at least 45 deg | 76.7 / 71.6 deg (ff_hot) | 74.9 / 69.6 deg |
+| negative_resistance | at least 2 | 3.04 / 2.96 (ss_cold) | 3.40 / 3.27 |
+| startup | at most 150 ns | 14.2 / 18.3 ns (ss_cold) | 12.5 / 16.4 ns |
+| swing | at least 0.3 Vpp | 0.554 / 0.534 Vpp (ff_hot) | 0.580 / 0.563 Vpp |
+| second_harmonic | at most -20 dBc | -74.9 / -76.9 dBc | -83.0 / -84.2 dBc |
+| second_harmonic_mismatch | at most -20 dBc, 10 samples | -53.2 dBc worst | -55.0 dBc worst |
+| third_harmonic | at most -20 dBc | -40.8 / -39.9 dBc (ff_hot) | -39.6 / -38.7 dBc |
+| supply_current (tt only) | at most 16 mA | 7.21 mA | 7.19 mA |
+| model_agreement (tt only) | at most 1% | not built | |
+| phase_noise_1mhz (stretch, estimate) | at most -112 dBc/Hz | -114.2 / -111.1 dBc/Hz (ss_cold), missed | -114.5 / -111.5 dBc/Hz |
+| phase_noise_10khz (stretch, estimate) | at most -70 dBc/Hz | -55.6 / -51.7 dBc/Hz, missed | -56.2 / -52.3 dBc/Hz |
+| ibias_off (project row, en low) | at least 0.3 V | 0.653 / 0.381 V (ss_cold) | same |
+| idd_off (project row, en low) | at most 10 uA | 0.49 / 5.14 uA (ff_hot) | 0.48 / 5.12 uA |
+| m1_drain_gate (project row) | at most 1.98 V | 1.474 / 1.763 V (ff_hot) | 1.620 / 1.901 V |
+| ccnf_noise (project row) | at least 6 dB | 2.0 / 1.0 dB (ff_hot), unmet | 2.0 / 1.0 dB |
+| core_negative_resistance (core configuration) | at least 2 | 3.05 / 2.98 (ss_cold) | |
 
-Every figure comes from the schematic. The CCNF figure is the smaller of two injection
-sites: the switching device's source node `s` and the tail node `t` at the outer end of
-the sampling resistor. At `t` the loop works as planned. At `s` the loop holds the current
-in the sampling resistor, which there includes the injected current, so the channel gives
-it up and the shift grows. The row stays on the list of open items, with the attempts in
-`doc/attempts.rst`.
+The CCNF figure is the frequency shift per uA injected at the switching-device sources
+`s`, against the same core with each gate held through a bench-only choke. A current at `s`
+reaches the loop's sensing resistor exactly as the channel current does, so a loop that
+samples the source current cannot hold the channel against it to first order. The row
+reads +7.5 dB at tt and over the mismatch samples, and -3.1 dB at ss_cold, and stays on the
+list of open items with the analysis and three attempts in `doc/attempts.rst`. The shift
+for a current at the tail node `t` is printed beside it (+16.3 dB at tt) and gates nothing.
+On the schematic the ccnf bench stops at tt and ff_hot because the held gate settles more
+than 5 mV off its measured bias, a case that the extracted runs do not meet.
 
+`ccnf_noise` compares the low-frequency current noise into the tank with the loop and with
+the gates held. The loop exchanges M1's flicker noise for the feedback device's, and a
+feedback device large enough for 6 dB lost the loop's phase margin, so the row stays open.
 Stretch rows are estimates from `.noise` through Leeson's expression with the coil's Q, and
 gate nothing.
+
+The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS on the same
+commit): zero DRC errors in Magic and KLayout, an LVS match, and an area of 30,155 um2.
+The whole `.ci/run` on that clone took 9.2 minutes of wall time (59 CPU minutes) on 8 cores,
+with an empty HOME: 149 tests passed, 0 failed.
 
 ## Pins
 
@@ -78,53 +102,85 @@ gate nothing.
 | Block | File | Contents |
 |---|---|---|
 | tetlo | `netlist/tetlo.spice` | top level, no devices of its own |
-| tetlo_core | `netlist/tetlo_core.spice` | two CCNF halves, 20 kohm gate loads, tuning network |
-| tetlo_ccnf_half | `netlist/tetlo_ccnf_half.spice` | M1 300 um, M3 200/0.5 um, Rr 337 ohm, Rt 12.5 ohm, Cf, C2, Cx |
-| tetlo_tune | `netlist/tetlo_tune.spice` | nfet varactors behind 0.75 pF MIM, 0.4 pF MIM trim, 0.25 pF switched bank, band inverter |
+| tetlo_core | `netlist/tetlo_core.spice`, drawn by `layout/tetlo_core.tcl` | two CCNF halves, 8.1 kohm gate loads (res_high_po_1p41), tuning network |
+| tetlo_ccnf_half | `netlist/tetlo_ccnf_half.spice` | M1 160/0.15 um, M3 200/0.5 um, Rr 271 ohm, Rt 12.5 ohm, Cf 1.37 pF, C2 0.72 pF, Cx 0.73 pF |
+| tetlo_tune | `netlist/tetlo_tune.spice` | nfet varactors 416/0.5 um behind 1.33 pF MIM, 0.38 pF switched bank, band inverter |
 | tetlo_bias | `netlist/tetlo_bias.spice` | low-voltage cascode pfet mirror, en inverter, enabled rail vdd_en, buffer biases |
 | tetlo_buffer | `netlist/tetlo_buffer.spice` | MIM divider, nfet pair 40 um, 300 ohm res_high_po loads |
+
+The nets of the core that benches probe (`s_p`, `t_p`, `g_p`, the `_n` side, `var_p`,
+`var_n`, `plate_p`, `plate_n`) are listed once in `netlist/tetlo_core_probes.txt`. The
+layout script labels each of them in the top cell, a test holds every bench's probes to
+that list, and every bench checks that its probes are live. The layout itself is
+described in `layout/README.md` and pictured in `doc/tetlo_core.png`.
+
+The IP holds no clocked logic: `en` and `band` act through transistor-level inverters.
 
 ## Tools
 
 The project needs, on the machine:
 
-- `signoff`, the sign-off command. It runs the benches at the corners and mismatch samples
-  and holds each figure to the locked limits in `signoff/tetlo.limits.toml`. Its last line is
-  the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+- `signoff`, the sign-off command. It runs the benches at the corners and mismatch samples,
+  checks the drawn core (DRC, LVS, extraction) and holds each figure to the locked limits in
+  `signoff/tetlo.limits.toml` and `signoff/tetlo_core.limits.toml`. Its last line is the
+  verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   fails is on the list of open items in `signoff/pending`.
-- ngspice 45 and the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45, Magic, netgen and KLayout, and the sky130A PDK under `$PDK_ROOT`.
 - tclsh 8.6 with tcllib, make and patch (Debian packages tcl, tcllib, make, patch).
+- For `make png` only, KLayout's Python (`scripts/layout_png.py`), since KLayout has no Tcl.
 
 ## Commands
 
-The main job, every bench on the whole circuit at typical, printing its figures:
+The main job, which draws and extracts the core and runs every bench on the whole circuit
+at typical, printing its figures:
 
     make typical
 
-The tests (measurement code and the kit-device check of the netlists):
+The tests (measurement code, finger merging, and the kit-device and probe checks of the
+netlists):
 
     make test
 
 Other targets: `make sim BENCH=osc CORNER=ss_cold` runs one bench at one corner,
-`make signoff` runs the whole sign-off as CI does, and `make block DECK=tune CORNER=tt`
+`make signoff` runs the whole sign-off of both configurations as CI does, `make crossings`
+runs the shortest benches at the six crossings of `crossings/tetlo.toml` (outside CI),
+`make layout` and `make extract` build the drawn core and its merged extraction under
+`build/`, `make png` redraws the layout picture, and `make block DECK=settle CORNER=tt`
 runs a block deck from `benches/block` by hand.
 
 ## Benches
 
 | Bench | Rows | Method |
 |---|---|---|
-| osc | osc_typical, osc_corners, startup, swing, harmonics, supply_current | en rises through 500 ohm with a 100 ps edge, seeded tank noise starts the core, figures from a settled differential oscillation |
-| tune | band_bottom, band_top, band_overlap | four settled transients, both bands at both vtune ends |
-| ccnf | ccnf_suppression, ccnf_suppression_mismatch | +-50 uA staircase at `s` and at `t` in both halves, with CCNF and with each gate held through a bench-only choke |
+| osc | osc_typical, osc_corners, startup, swing, harmonics, supply_current, ibias_off, idd_off, m1_drain_gate | en rises through 500 ohm with a 100 ps edge, seeded tank noise starts the core, figures from a settled differential oscillation; the off state is read before en rises |
+| tune | band_bottom, band_top, band_overlap | four settled transients, both bands at both vtune ends; also the varactor oxide and the lowest bank plate level |
+| ccnf | ccnf_suppression, ccnf_suppression_mismatch | +-50 uA staircase at `s` (and at `t`, printed only) in both halves, with CCNF and with each gate held through a bench-only choke; also the shifts of the tank amplitude and the `s`, `g` and Rr-drop levels |
 | negres | negative_resistance | AC admittance of the IP and of its passive tank parts, differential and common mode, both bands and vtune ends |
 | loop | ccnf_phase_margin | T = H_held/H_free - 1 from the drop across Rr with a current at `t` |
-| noise | phase_noise_1mhz, phase_noise_10khz | `.noise` of the tank current and Leeson's expression (estimates) |
+| noise | phase_noise_1mhz, phase_noise_10khz, ccnf_noise | `.noise` of the tank current with the gates free and held, and Leeson's expression (estimates) |
+| core (core configuration) | core_negative_resistance | admittance of the drawn core alone with the buffer's and the wiring's estimated loads |
 
 Measurements are Tcl in `meas/`, run as each bench's post step. They print a frequency,
 start-up, swing or harmonic only for a settled differential oscillation and fail otherwise.
 
+The whole-circuit benches simulate `build/layout/tetlo_core.merged.spice`, Magic's
+extraction with the parallel fingers of each device merged into one multi-finger device
+by `scripts/merge_fingers.tcl`. Magic writes every finger as its own transistor, which made
+a transient about ten times slower, and the merged netlist keeps every extracted
+capacitance. The configuration names it as the project's own extraction, which signoff
+checks against the schematic and against Magic's capacitance.
+
+## Planted faults
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| `tests/faults/reference_gated.patch`: the mirror's reference switched off with en | `signoff/tetlo.toml` | ibias_off |
+| `tests/faults/cx_uncrossed_layout.patch`: each Cx wired to its own half's gate in the layout | `signoff/tetlo_core.toml` | LVS |
+
 ## Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and present results.
+- `doc/crossings.rst`: the crossing runs, first cut and present design.
+- `doc/attempts.rst`: the recorded attempts at missed limits, with the analysis.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
-- `doc/attempts.rst`: the recorded attempts at missed limits.
+- `layout/README.md`: floorplan, layers and labels of the drawn core.
