@@ -72,3 +72,8 @@ png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/tetlo_core.gds \
 	  -rd png=doc/tetlo_core.png -rd width=900 -rd height=1200 \
 	  -rd caption="tetlo_core, make png at $$(git rev-parse --short HEAD)"
+
+# doc/datasheet.md and its plots from build/signoff: make datasheet RUN="signoff run on commit abc1234"
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/datasheet.tcl -build build/signoff "$(RUN)"

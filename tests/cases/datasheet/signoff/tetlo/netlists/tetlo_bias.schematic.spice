@@ -1,0 +1,1 @@
+* tetlo_bias
