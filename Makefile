@@ -1,5 +1,5 @@
 CONFIG := signoff/tetlo.toml
-BENCHES := osc tune ccnf negres loop noise
+BENCHES := osc tune ccnf negres loop noise model
 BENCH ?= osc
 CORNER ?= tt
 
