@@ -19,7 +19,9 @@ proc sheet::number {value {digits 4}} {
     if {$value == 0} {
         return 0
     }
-    set places [expr {max(0, $digits - 1 - int(floor(log10(abs($value)))))}]
+    # rounded first, so that 0.09999 at three digits gives 0.100 and not 0.1000
+    set rounded [format %.${digits}g $value]
+    set places [expr {max(0, $digits - 1 - int(floor(log10(abs($rounded)))))}]
     format %.${places}f $value
 }
 
@@ -130,8 +132,11 @@ proc sheet::owner {bench} {
             lappend found [file tail $dir]
         }
     }
-    if {[llength $found] != 1} {
-        error "bench $bench has [expr {[llength $found] ? {runs in [join $found {, }]} : {no runs}}] in $build"
+    if {[llength $found] == 0} {
+        error "bench $bench has no runs in $build"
+    }
+    if {[llength $found] > 1} {
+        error "bench $bench has runs in [join $found {, }] in $build"
     }
     lindex $found 0
 }
@@ -372,7 +377,7 @@ proc sheet::pointtable {kind} {
         }
     }
     set unit [expr {$kind eq "gain" ? "MHz/V" : "GHz"}]
-    concat [list "| Band | Corner | [join [lmap v $heading {set v "$v V"}] { | }] |" \
+    concat [list "| Band | Corner ($unit) | [join [lmap v $heading {set v "$v V"}] { | }] |" \
         "|---|---|[string repeat ---| [llength $heading]]"] $lines
 }
 

@@ -45,6 +45,10 @@ test datasheet-number {significant digits without exponents} -body {
     lmap value {2.38906 -74.9172 30155.18 0.000382916 95 0} {sheet::number $value}
 } -result {2.389 -74.92 30155 0.0003829 95.00 0}
 
+test datasheet-number-decade {a value that rounds up to the next decade keeps its digits} -body {
+    list [sheet::number 0.09999 3] [sheet::number 9.9996 4] [sheet::number 0.1004 3]
+} -result {0.100 10.00 0.100}
+
 test datasheet-number-bad {a figure that is not a number fails} -body {
     sheet::number 2.3x
 } -returnCodes error -result {not a finite number: "2.3x"}

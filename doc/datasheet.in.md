@@ -150,7 +150,9 @@ Source: {{origin tetlo}}, model bench, settled block transients.
 ![VCO gain against vtune](vco_gain.png)
 
 The gain is the difference between adjacent block points, given at the middle of each
-step.
+step. Most of the tuning lies between 0.4 and 1.0 V, and the gain falls nearly to zero
+toward 1.6 V. The varactor gate tap sits low so that the gate oxide stays within 1.98 V at
+`vtune` 1.6 V, which moves the capacitance step to the lower half of the range.
 
 {{points gain}}
 

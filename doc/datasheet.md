@@ -104,7 +104,7 @@ The benches run at three corners.
 
 The figures below come from this run:
 
-> development data, not a release run: the whole-circuit and core figures come from a signoff run whose netlists, benches and extracted core equal those of commit acd64eb. That run had no model bench, so every model bench figure (block points, model curve, VCO gain, model agreement) is the synthetic test input in tests/cases/datasheet and comes from no simulation.
+> signoff run signoff/tetlo.toml and signoff/tetlo_core.toml on commit b824060
 
 Each table names the bench that printed it and the netlist it was taken from. Figures
 marked as extracted layout are simulated on the extracted layout of tetlo_core with the schematics of tetlo_bias and tetlo_buffer. Figures marked as model come
@@ -117,7 +117,7 @@ the same corner. The phase noise figures are estimates. Unless a table says othe
 ![Frequency against vtune](tuning.png)
 
 The lines are the model, the dots the settled block transients of the model bench at
-tt, and the squares the whole circuit at the band ends at every corner.
+tt, ss_cold and ff_hot, and the squares the whole circuit at the band ends at every corner.
 Band 0 is the upper pair of curves.
 
 | Band | vtune | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) |
@@ -142,10 +142,14 @@ At tt, `vtune` 0.9 V and band 0 the whole circuit runs at 2.595 GHz
 
 The block transients of the model bench give the frequency at each tuning point.
 
-| Band | Corner | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V | 1.6 V |
+| Band | Corner (GHz) | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V | 1.6 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 2.389 | 2.418 | 2.452 | 2.492 | 2.535 | 2.575 | 2.606 | 2.625 |
-| 1 | tt | 2.246 | 2.268 | 2.294 | 2.324 | 2.357 | 2.390 | 2.418 | 2.437 |
+| 0 | tt | 2.389 | 2.405 | 2.470 | 2.562 | 2.611 | 2.623 | 2.625 | 2.625 |
+| 1 | tt | 2.246 | 2.259 | 2.312 | 2.389 | 2.427 | 2.435 | 2.437 | 2.437 |
+| 0 | ss_cold | 2.319 | 2.353 | 2.454 | 2.530 | 2.550 | 2.552 | 2.553 | 2.553 |
+| 1 | ss_cold | 2.170 | 2.196 | 2.280 | 2.341 | 2.354 | 2.356 | 2.356 | 2.356 |
+| 0 | ff_hot | 2.467 | 2.477 | 2.511 | 2.588 | 2.661 | 2.693 | 2.701 | 2.703 |
+| 1 | ff_hot | 2.330 | 2.338 | 2.365 | 2.431 | 2.491 | 2.517 | 2.522 | 2.524 |
 
 Source: extracted layout, model bench, settled block transients.
 
@@ -154,12 +158,18 @@ Source: extracted layout, model bench, settled block transients.
 ![VCO gain against vtune](vco_gain.png)
 
 The gain is the difference between adjacent block points, given at the middle of each
-step.
+step. Most of the tuning lies between 0.4 and 1.0 V, and the gain falls nearly to zero
+toward 1.6 V. The varactor gate tap sits low so that the gate oxide stays within 1.98 V at
+`vtune` 1.6 V, which moves the capacitance step to the lower half of the range.
 
-| Band | Corner | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | 1.5 V |
+| Band | Corner (MHz/V) | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | 1.5 V |
 |---|---|---|---|---|---|---|---|---|
-| 0 | tt | 145 | 170 | 200 | 215 | 200 | 155 | 95.0 |
-| 1 | tt | 110 | 130 | 150 | 165 | 165 | 140 | 95.0 |
+| 0 | tt | 84.2 | 324 | 461 | 244 | 57.5 | 9.55 | 1.75 |
+| 1 | tt | 66.3 | 263 | 388 | 190 | 40.1 | 6.70 | 1.25 |
+| 0 | ss_cold | 173 | 502 | 383 | 98.6 | 12.5 | 1.65 | 0.150 |
+| 1 | ss_cold | 132 | 417 | 305 | 67.3 | 8.30 | 1.10 | 0.100 |
+| 0 | ff_hot | 49.0 | 169 | 388 | 362 | 162 | 40.6 | 8.75 |
+| 1 | ff_hot | 39.9 | 137 | 327 | 304 | 126 | 29.4 | 6.40 |
 
 Source: extracted layout, model bench, settled block transients.
 
@@ -318,24 +328,24 @@ read once by AC analysis at the operating point and once from the settled block 
 
 | Band end | Model (GHz) | Transistors (GHz) | Core C, AC (fF) | Core C, transient (fF) |
 |---|---|---|---|---|
-| band 0, 0.2 V | 2.390 | 2.389 | 1043 | 1046 |
-| band 0, 1.6 V | 2.626 | 2.625 | 864.0 | 866.2 |
-| band 1, 0.2 V | 2.247 | 2.246 | 1190 | 1194 |
-| band 1, 1.6 V | 2.438 | 2.437 | 1005 | 1008 |
+| band 0, 0.2 V | 2.389 | 2.389 | 925.5 | 1048 |
+| band 0, 1.6 V | 2.625 | 2.625 | 756.8 | 860.7 |
+| band 1, 0.2 V | 2.246 | 2.246 | 1059 | 1191 |
+| band 1, 1.6 V | 2.437 | 2.437 | 888.1 | 1005 |
 
-The worst of the four band ends differs by 0.044% from the
-transistors, and the model agreement row is not measured. Linear
-interpolation between the tuning points adds an estimated 0.12% at
+The worst of the four band ends differs by 0.018% from the
+transistors, and the model agreement row is met. Linear
+interpolation between the tuning points adds an estimated 0.24% at
 most.
 
 | Model figure at tt | band 0, 0.2 V | band 0, 1.6 V | band 1, 0.2 V | band 1, 1.6 V |
 |---|---|---|---|---|
-| Settled differential tank amplitude, peak (V) | 0.860 | 0.920 | 0.770 | 0.830 |
-| Block start-up (ns) | 7.40 | 6.90 | 8.10 | 7.60 |
-| Supply sensitivity (MHz/V) | -12.5 | -9.80 | -11.9 | -9.10 |
-| Temperature sensitivity (kHz/C) | -180 | -150 | -170 | -140 |
+| Settled differential tank amplitude, peak (V) | 0.864 | 0.921 | 0.771 | 0.824 |
+| Block start-up (ns) | 13.3 | 12.1 | 14.0 | 13.1 |
+| Supply sensitivity (MHz/V) | -12.0 | 23.1 | -11.5 | 15.8 |
+| Temperature sensitivity (kHz/C) | -135 | -173 | -123 | -150 |
 
-The LO amplitude is 0.680 of the tank amplitude (buffer block run).
+The LO amplitude is 0.350 of the tank amplitude (buffer block run).
 
 Source: model bench at tt. The model and transistor frequencies are from the model and from
 the extracted layout. The capacitances, amplitudes and start-up are from block runs of the
@@ -366,11 +376,12 @@ missed. A binding row that fails is printed as unmet.
 | second_harmonic_mismatch | at most -20 dBc | -67.61 to -53.19 dBc, 10 samples | -53.19 dBc at tt sample 7 | met |
 | third_harmonic | at most -20 dBc | -44.55 to -40.82 dBc | -39.87 dBc at ff_hot band=0 vtune=1.6 | met |
 | supply_current | at most 16 mA | 7.100 to 7.211 mA | 7.211 mA at tt band=1 vtune=0.2 | met |
-| model_agreement | at most 1 % | not measured | not measured | not measured |
+| model_agreement | at most 1 % | 0.01774 % | 0.01774 % at tt | met |
 | phase_noise_1mhz | at most -112 dBc/Hz | -114.2 dBc/Hz | -111.1 dBc/Hz at ss_cold | missed (stretch) |
 | phase_noise_10khz | at most -70 dBc/Hz | -55.62 dBc/Hz | -51.69 dBc/Hz at ss_cold | missed (stretch) |
 | ibias_off | at least 0.3 V | 0.6531 V | 0.3812 V at ss_cold | met |
 | idd_off | at most 10 uA | 0.4870 uA | 5.138 uA at ff_hot | met |
 | m1_drain_gate | at most 1.98 V | 1.269 to 1.474 V | 1.763 V at ff_hot band=0 vtune=1.6 | met |
+| model_agreement_corners | at most 1 % | 0.01774 % | 0.2429 % at ff_hot | met (stretch) |
 | ccnf_noise | at least 6 dB | 1.983 dB | 1.043 dB at ff_hot | unmet |
 | core_negative_resistance (tetlo_core) | at least 2 | 3.051 | 2.979 at ss_cold | met |
