@@ -10,8 +10,10 @@ current, and a resistively loaded differential pair drives the mixer gates.
 
 The core (`tetlo_core`: both CCNF halves, their gate loads and the tuning network) is drawn
 by one Magic script and extracted, and every row of the whole circuit is judged on that
-extraction. The bias and the buffer stay schematic. The behavioural model and the
-datasheet are not built yet.
+extraction. The bias and the buffer stay schematic. A real-number SystemVerilog model
+(`model/tetlo_vco.sv`) gives the frequency, amplitude and start-up against vtune, band,
+supply and temperature, with its parameters taken from block runs of the drawn core at the
+same corner. The datasheet is `doc/datasheet.md`.
 
 ```
              vdd ─────────────┬──────────── coil centre tap (outside the IP)
@@ -114,7 +116,28 @@ layout script labels each of them in the top cell, a test holds every bench's pr
 that list, and every bench checks that its probes are live. The layout itself is
 described in `layout/README.md` and pictured in `doc/tetlo_core.png`.
 
-The IP holds no clocked logic: `en` and `band` act through transistor-level inverters.
+The IP holds no clocked logic. `en` and `band` act through transistor-level inverters, so
+there is no logic bench, reset test or OpenROAD flow, and the self-checking testbench
+around the model (`tests/tetlo_vco_tb.sv`) is the project's only SystemVerilog bench.
+
+## Model
+
+`tetlo_vco` has the IP's pins, with real values for the analog ones, and two outputs of its
+own (`freq`, `amplitude`) and a real `temp` input. The tank capacitance is a table over
+eight tuning points per band, linear between them, with coefficients in vdd and
+temperature at both ends of each band. The frequency is 1/(2 pi sqrt(L C)) sqrt(1 - 1/Q^2)
+with Q = sqrt(L/C)/R of the coil. The model is silent while `en` is low and for the
+start-up delay after it rises, and it stops on a parameter file that is missing, truncated
+or out of order.
+
+The model bench (`meas/model.tcl`, decks in `benches/model/`) runs at each corner. It
+simulates the drawn core with the coil and the buffer's estimated load at every tuning
+point until the amplitude has settled, reads the capacitance from the settled frequency,
+steps vdd by 0.1 V and the temperature by 20 C at the band ends, times the start-up from
+an enable edge, and drives the buffer alone for its gain. It writes the parameter file,
+runs the model in Icarus through `benches/model/run.sv`, and compares it with the whole
+circuit at both ends of each band (row model_agreement at tt, and the stretch row
+model_agreement_corners elsewhere).
 
 ## Tools
 
@@ -127,6 +150,8 @@ The project needs, on the machine:
   fails is on the list of open items in `signoff/pending`.
 - ngspice 45, Magic, netgen and KLayout, and the sky130A PDK under `$PDK_ROOT`.
 - tclsh 8.6 with tcllib, make and patch (Debian packages tcl, tcllib, make, patch).
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model bench and the model's testbench.
+- gnuplot (Debian package gnuplot-nox) for the datasheet's plots and their test.
 - For `make png` only, KLayout's Python (`scripts/layout_png.py`), since KLayout has no Tcl.
 
 ## Commands
@@ -136,8 +161,8 @@ at typical, printing its figures:
 
     make typical
 
-The tests (measurement code, finger merging, and the kit-device and probe checks of the
-netlists):
+The tests (measurement code, the model's Icarus testbench and parameter extraction, the
+datasheet script, finger merging, and the kit-device and probe checks of the netlists):
 
     make test
 
@@ -146,7 +171,9 @@ Other targets: `make sim BENCH=osc CORNER=ss_cold` runs one bench at one corner,
 runs the shortest benches at the six crossings of `crossings/tetlo.toml` (outside CI),
 `make layout` and `make extract` build the drawn core and its merged extraction under
 `build/`, `make png` redraws the layout picture, and `make block DECK=settle CORNER=tt`
-runs a block deck from `benches/block` by hand.
+runs a block deck from `benches/block` by hand. `make datasheet RUN="signoff run on commit
+X"` fills `doc/datasheet.md` from `doc/datasheet.in.md` and redraws its plots from the
+logs of a whole sign-off run under `build/signoff`.
 
 ## Benches
 
@@ -158,6 +185,7 @@ runs a block deck from `benches/block` by hand.
 | negres | negative_resistance | AC admittance of the IP and of its passive tank parts, differential and common mode, both bands and vtune ends |
 | loop | ccnf_phase_margin | T = H_held/H_free - 1 from the drop across Rr with a current at `t` |
 | noise | phase_noise_1mhz, phase_noise_10khz, ccnf_noise | `.noise` of the tank current with the gates free and held, and Leeson's expression (estimates) |
+| model | model_agreement, model_agreement_corners | command bench: settled block transients of the drawn core give the model's parameters, Icarus runs the model, settled whole-circuit transients give the band ends |
 | core (core configuration) | core_negative_resistance | admittance of the drawn core alone with the buffer's and the wiring's estimated loads |
 
 Measurements are Tcl in `meas/`, run as each bench's post step. They print a frequency,
@@ -175,10 +203,12 @@ checks against the schematic and against Magic's capacitance.
 | Fault | Configuration | Caught by |
 |---|---|---|
 | `tests/faults/reference_gated.patch`: the mirror's reference switched off with en | `signoff/tetlo.toml` | ibias_off |
+| `tests/faults/coupling_width.patch`: the buffer's series coupling capacitors typed 58 um wide for 5.8 um, which loads the tank in the whole circuit but not in the model's block runs | `signoff/tetlo.toml` | model_agreement |
 | `tests/faults/cx_uncrossed_layout.patch`: each Cx wired to its own half's gate in the layout | `signoff/tetlo_core.toml` | LVS |
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, generated by `make datasheet` from a whole sign-off run.
 - `doc/design_review.rst`: the review findings, their fixes and present results.
 - `doc/crossings.rst`: the crossing runs, first cut and present design.
 - `doc/attempts.rst`: the recorded attempts at missed limits, with the analysis.
