@@ -7,7 +7,8 @@ R17 from the review of the first cut are kept below with the fix taken, the test
 that covers each, and its present result. Present results are from the drawn core,
 extracted with its parallel fingers merged, in the whole sign-off run
 ``signoff run signoff/tetlo.toml`` on commit 40129ce (run ``R-full`` below), unless the entry names another run. ``R-cross`` is the crossing run
-of ``doc/crossings.rst`` on the same commit. The CI run on a clean clone of the next commit,
+of ``doc/crossings.rst`` on the same commit. ``R-model`` is the whole sign-off run on commit
+f1d5986, which adds the model bench and the fault coupling_width; R10 names it. The CI run on a clean clone of the next commit,
 7713401, which changes no netlist, bench or measurement, printed the same figures where they
 were compared (osc at tt, tune at ss_cold, ccnf at ff_hot, noise at tt, loop at ss_cold and
 the core row at every corner).
@@ -113,9 +114,22 @@ the core row at every corner).
      - AC reads a core capacitance far from the oscillating one, which alone would break the
        model's 1% limit.
      - major
-     - Every frequency is read from a settled transient.
-     - The model bench, not built yet.
-     - Pending (keys model and tetlo:spec:model_agreement).
+     - The model's tank capacitance comes from settled block transients of the drawn core
+       with the coil and the buffer's estimated load, at eight tuning points per band and
+       at each corner; the frequency includes sqrt(1 - 1/Q^2) of the coil; every frequency
+       transient, block or whole circuit, runs until the amplitude has settled.
+     - The model bench (command bench ``model``, rows model_agreement at tt and the stretch
+       row model_agreement_corners), which prints the model's and the transistors' frequency
+       and the core capacitance by AC and by transient at each band end. The planted fault
+       coupling_width (buffer coupling capacitors ten times too wide, which loads the tank
+       in the whole circuit only) must fail model_agreement.
+     - Whole sign-off run ``signoff run signoff/tetlo.toml`` on commit f1d5986 (run
+       ``R-model``): the model is within 0.018% of the transistors at tt (model_agreement
+       met), 0.22% at ss_cold and 0.24% at ff_hot. AC reads the core 11 to 12% below the
+       settled transient at every band end (925.5 against 1048 fF at band 0, vtune 0.2 V,
+       tt), which alone would move the frequency by about 6%, as the finding says. Linear
+       interpolation between the tuning points adds an estimated 0.24% at most. The fault
+       coupling_width was caught in the same run.
    * - R11
      - A Middlebrook source cannot be put in series with the loop, since the gate of M3 is the
        node s inside the drawn core.

@@ -252,4 +252,42 @@ test datasheet-main-report {a missing report.json stops the script} -body {
         -output $dir/sheet.md -plots $dir -results $dir/results.md -work $dir/work "test run"
 } -cleanup {file delete -force $dir} -returnCodes error -match glob -result {datasheet: missing file */tetlo_core/report.json*}
 
+# the table lines of a markdown file from a heading to the next heading of the same level
+proc tablelines {path heading} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[string match "## *" $line]} {
+            set inside [expr {$line eq "## $heading"}]
+        } elseif {$inside && [string match "|*" $line]} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        error "no table under $heading in [file tail $path]"
+    }
+    return $lines
+}
+
+# the commit named by the first "on commit" of a file
+proc runcommit {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {on\s+commit\s+([0-9a-f]{7,40})} $text -> commit]} {
+        error "no run named in [file tail $path]"
+    }
+    return $commit
+}
+
+test datasheet-readme {the README's results table is the datasheet's, from the same run} -body {
+    list [expr {[tablelines [file join $root README.md] Results] eq \
+                [tablelines [file join $root doc datasheet.md] "Specification rows"]}] \
+        [expr {[runcommit [file join $root README.md]] eq \
+               [runcommit [file join $root doc datasheet.md]]}]
+} -result {1 1}
+
 cleanupTests

@@ -27,44 +27,44 @@ same corner. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The extracted column is the whole sign-off run `signoff run signoff/tetlo.toml` of
-`.ci/run` on a clean clone of commit 7713401, with the drawn core extracted by `make
-extract` (Magic's capacitances, parallel fingers merged). Its verdict is SIGNOFF OPEN:
-everything that fails is on `signoff/pending`. The schematic column is the same benches run
-by `signoff sim` on the schematic of commit 8eded1c, whose netlists, benches and measurements
-equal those of 7713401, with the first cut's estimated wire loads
-(120 fF a tank node, 25 to 40 fF on the inner core nodes), which lie well below what the
-extraction finds, so its frequencies read about 5% high. The design is centred on the
-extraction. Each cell gives the figure at tt (1.8 V, 27 C) and then the worst of ss_cold
-(1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C). Rows with tuning ends
-take the worst of both bands at vtune 0.2 and 1.6 V. The crossings of the ranges are in
-`doc/crossings.rst`, where every row holds.
+The table is the one that `make datasheet` wrote for `doc/datasheet.md` from the whole
+sign-off run `signoff run signoff/tetlo.toml` and `signoff run signoff/tetlo_core.toml` on
+commit f1d5986, after `make extract`, and it holds the same figures as the datasheet's
+Specification rows. Every row of the whole circuit is simulated on the drawn core,
+extracted by Magic with its parallel fingers merged, with the schematics of the bias and
+the buffer. The verdict of that run is SIGNOFF OPEN for `signoff/tetlo.toml`, with
+everything that fails on `signoff/pending`, and SIGNOFF PASS for `signoff/tetlo_core.toml`.
+"tt" is 1.8 V and 27 C over both bands and `vtune` ends (or over the mismatch samples where
+the row has them); the worst corner is signoff's pick over tt, ss_cold (1.7 V, -20 C, high
+R and C) and ff_hot (1.9 V, 85 C, low R and C). `model_agreement` compares the model in
+Icarus with the transistors. The crossings of the ranges are in `doc/crossings.rst`.
 
-| Row | Limit | Extracted: tt / worst corner | Schematic: tt / worst corner |
-|---|---|---|---|
-| osc_typical (vtune 0.9 V, band 0) | 2.3 to 2.7 GHz | 2.595 GHz | 2.725 GHz, missed |
-| osc_corners | 2.0 to 3.0 GHz | 2.246 to 2.625 / 2.167 to 2.710 GHz | 2.314 to 2.765 / 2.230 to 2.856 GHz |
-| band_bottom | at most 2.38 GHz | 2.246 / 2.334 GHz (ff_hot) | 2.314 / 2.408 GHz (ff_hot), missed |
-| band_top | at least 2.50 GHz | 2.625 / 2.547 GHz (ss_cold) | 2.765 / 2.681 GHz |
-| band_overlap | at least 10 MHz | 48.0 / 37.0 MHz (ss_cold) | 53.8 / 41.4 MHz |
-| ccnf_suppression | at least 6 dB | +7.5 / -3.1 dB (ss_cold), unmet | not measured at tt and ff_hot, +5.9 dB at ss_cold |
-| ccnf_suppression_mismatch | at least 6 dB, 10 samples | +6.9 to +7.8 dB | not measured |
-| ccnf_phase_margin | at least 45 deg | 76.7 / 71.6 deg (ff_hot) | 74.9 / 69.6 deg |
-| negative_resistance | at least 2 | 3.04 / 2.96 (ss_cold) | 3.40 / 3.27 |
-| startup | at most 150 ns | 14.2 / 18.3 ns (ss_cold) | 12.5 / 16.4 ns |
-| swing | at least 0.3 Vpp | 0.554 / 0.534 Vpp (ff_hot) | 0.580 / 0.563 Vpp |
-| second_harmonic | at most -20 dBc | -74.9 / -76.9 dBc | -83.0 / -84.2 dBc |
-| second_harmonic_mismatch | at most -20 dBc, 10 samples | -53.2 dBc worst | -55.0 dBc worst |
-| third_harmonic | at most -20 dBc | -40.8 / -39.9 dBc (ff_hot) | -39.6 / -38.7 dBc |
-| supply_current (tt only) | at most 16 mA | 7.21 mA | 7.19 mA |
-| model_agreement (tt only) | at most 1% | not built | |
-| phase_noise_1mhz (stretch, estimate) | at most -112 dBc/Hz | -114.2 / -111.1 dBc/Hz (ss_cold), missed | -114.5 / -111.5 dBc/Hz |
-| phase_noise_10khz (stretch, estimate) | at most -70 dBc/Hz | -55.6 / -51.7 dBc/Hz, missed | -56.2 / -52.3 dBc/Hz |
-| ibias_off (project row, en low) | at least 0.3 V | 0.653 / 0.381 V (ss_cold) | same |
-| idd_off (project row, en low) | at most 10 uA | 0.49 / 5.14 uA (ff_hot) | 0.48 / 5.12 uA |
-| m1_drain_gate (project row) | at most 1.98 V | 1.474 / 1.763 V (ff_hot) | 1.620 / 1.901 V |
-| ccnf_noise (project row) | at least 6 dB | 2.0 / 1.0 dB (ff_hot), unmet | 2.0 / 1.0 dB |
-| core_negative_resistance (core configuration) | at least 2 | 3.05 / 2.98 (ss_cold) | |
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| osc_typical | at least 2.3, at most 2.7 GHz | 2.595 GHz | 2.595 GHz at tt | met |
+| osc_corners | at least 2, at most 3 GHz | 2.246 to 2.625 GHz | 2.167 GHz at ss_cold band=1 vtune=0.2 | met |
+| band_bottom | at most 2.38 GHz | 2.246 GHz | 2.334 GHz at ff_hot | met |
+| band_top | at least 2.5 GHz | 2.625 GHz | 2.547 GHz at ss_cold | met |
+| band_overlap | at least 10 MHz | 48.02 MHz | 37.01 MHz at ss_cold | met |
+| ccnf_suppression | at least 6 dB | 7.471 dB | -3.061 dB at ss_cold | unmet |
+| ccnf_suppression_mismatch | at least 6 dB | 6.929 to 7.802 dB, 10 samples | 6.929 dB at tt sample 2 | met |
+| ccnf_phase_margin | at least 45 deg | 76.69 deg | 71.58 deg at ff_hot | met |
+| negative_resistance | at least 2 | 3.040 | 2.955 at ss_cold | met |
+| startup | at most 150 ns | 11.74 to 14.20 ns | 18.31 ns at ss_cold band=1 vtune=0.2 | met |
+| swing | at least 0.3 V | 0.5541 to 0.6299 V | 0.5337 V at ff_hot band=1 vtune=0.2 | met |
+| second_harmonic | at most -20 dBc | -82.35 to -74.92 dBc | -74.92 dBc at tt band=0 vtune=1.6 | met |
+| second_harmonic_mismatch | at most -20 dBc | -67.61 to -53.19 dBc, 10 samples | -53.19 dBc at tt sample 7 | met |
+| third_harmonic | at most -20 dBc | -44.55 to -40.82 dBc | -39.87 dBc at ff_hot band=0 vtune=1.6 | met |
+| supply_current | at most 16 mA | 7.100 to 7.211 mA | 7.211 mA at tt band=1 vtune=0.2 | met |
+| model_agreement | at most 1 % | 0.01774 % | 0.01774 % at tt | met |
+| phase_noise_1mhz | at most -112 dBc/Hz | -114.2 dBc/Hz | -111.1 dBc/Hz at ss_cold | missed (stretch) |
+| phase_noise_10khz | at most -70 dBc/Hz | -55.62 dBc/Hz | -51.69 dBc/Hz at ss_cold | missed (stretch) |
+| ibias_off | at least 0.3 V | 0.6531 V | 0.3812 V at ss_cold | met |
+| idd_off | at most 10 uA | 0.4870 uA | 5.138 uA at ff_hot | met |
+| m1_drain_gate | at most 1.98 V | 1.269 to 1.474 V | 1.763 V at ff_hot band=0 vtune=1.6 | met |
+| model_agreement_corners | at most 1 % | 0.01774 % | 0.2429 % at ff_hot | met (stretch) |
+| ccnf_noise | at least 6 dB | 1.983 dB | 1.043 dB at ff_hot | unmet |
+| core_negative_resistance (tetlo_core) | at least 2 | 3.051 | 2.979 at ss_cold | met |
 
 The CCNF figure is the frequency shift per uA injected at the switching-device sources
 `s`, against the same core with each gate held through a bench-only choke. A current at `s`
@@ -73,14 +73,22 @@ samples the source current cannot hold the channel against it to first order. Th
 reads +7.5 dB at tt and over the mismatch samples, and -3.1 dB at ss_cold, and stays on the
 list of open items with the analysis and three attempts in `doc/attempts.rst`. The shift
 for a current at the tail node `t` is printed beside it (+16.3 dB at tt) and gates nothing.
-On the schematic the ccnf bench stops at tt and ff_hot because the held gate settles more
-than 5 mV off its measured bias, a case that the extracted runs do not meet.
+An earlier run on the schematic core alone (commit 8eded1c) stopped the ccnf bench at tt and
+ff_hot because the held gate settled more than 5 mV off its measured bias, a case that the
+extracted runs do not meet.
 
 `ccnf_noise` compares the low-frequency current noise into the tank with the loop and with
 the gates held. The loop exchanges M1's flicker noise for the feedback device's, and a
 feedback device large enough for 6 dB lost the loop's phase margin, so the row stays open.
 Stretch rows are estimates from `.noise` through Leeson's expression with the coil's Q, and
 gate nothing.
+
+`model_agreement` is the worst of the four band ends, the model in Icarus against the whole
+circuit, both at tt: 0.018%. The same comparison at ss_cold and ff_hot reads at most 0.24%
+(stretch row `model_agreement_corners`). The model takes the core capacitance from settled
+block transients; an AC run of the same core at its operating point reads 11 to 12% less
+(925.5 against 1048 fF at band 0, `vtune` 0.2 V, tt), which alone would move the frequency
+by about 6%.
 
 The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS on the same
 commit): zero DRC errors in Magic and KLayout, an LVS match, and an area of 30,155 um2.

@@ -104,7 +104,7 @@ The benches run at three corners.
 
 The figures below come from this run:
 
-> signoff run signoff/tetlo.toml and signoff/tetlo_core.toml on commit b824060
+> signoff run signoff/tetlo.toml and signoff run signoff/tetlo_core.toml on commit f1d5986
 
 Each table names the bench that printed it and the netlist it was taken from. Figures
 marked as extracted layout are simulated on the extracted layout of tetlo_core with the schematics of tetlo_bias and tetlo_buffer. Figures marked as model come
@@ -353,7 +353,7 @@ extracted layout, and the sensitivities from the model's coefficients.
 
 ## Specification rows
 
-The verdict of the run is FAIL for the whole circuit and
+The verdict of the run is OPEN for the whole circuit and
 PASS for the drawn core. "tt" gives the figure at tt, over both bands and
 `vtune` ends or over the mismatch samples where the row has them. The worst corner is
 signoff's own pick over every corner. A stretch row gates nothing and is printed as met or
