@@ -254,12 +254,9 @@ test datasheet-main-report {a missing report.json stops the script} -body {
 
 # the table lines of a markdown file from a heading to the next heading of the same level
 proc tablelines {path heading} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set lines {}
     set inside 0
-    foreach line [split $text \n] {
+    foreach line [split [sheet::load $path] \n] {
         if {[string match "## *" $line]} {
             set inside [expr {$line eq "## $heading"}]
         } elseif {$inside && [string match "|*" $line]} {
@@ -274,10 +271,7 @@ proc tablelines {path heading} {
 
 # the commit named by the first "on commit" of a file
 proc runcommit {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {on\s+commit\s+([0-9a-f]{7,40})} $text -> commit]} {
+    if {![regexp {on\s+commit\s+([0-9a-f]{7,40})} [sheet::load $path] -> commit]} {
         error "no run named in [file tail $path]"
     }
     return $commit
