@@ -92,9 +92,9 @@ by about 6%.
 
 The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS on the same
 commit): zero DRC errors in Magic and KLayout, an LVS match, and an area of 30,155 um2.
-The whole `.ci/run` on a clean clone of commit 1968a96, which changes no netlist, bench or
-measurement after f1d5986 (only this README, the design review and a test), took 10.8
-minutes of wall time on 8 cores with an empty HOME: 258 tests passed, 0 failed, SIGNOFF OPEN
+The whole `.ci/run` on a clean clone of commit e759dcd, which changes no netlist, bench or
+measurement after f1d5986 (only this README, the design review, a test and a reason on
+`signoff/pending`), took 11.5 minutes of wall time on 8 cores with an empty HOME: 258 tests passed, 0 failed, SIGNOFF OPEN
 for `signoff/tetlo.toml` (18 of 20 rows, the two unmet rows on `signoff/pending`, both faults
 caught) and SIGNOFF PASS for `signoff/tetlo_core.toml`. Its figures were compared with the
 table for the rows that its log prints (ccnf_suppression, ccnf_noise, the stretch rows and
