@@ -1,5 +1,5 @@
 CONFIG := signoff/tetlo.toml
-BENCHES := osc tune ccnf negres loop noise model
+BENCHES := osc tune ccnf negres loop noise closein model
 BENCH ?= osc
 CORNER ?= tt
 
@@ -7,11 +7,10 @@ CORNER ?= tt
 
 all: test typical
 
-# every bench at typical, without the mismatch samples
+# every bench at typical in one call, without the mismatch samples; it exits non-zero
+# while any row misses at tt, the open items of signoff/pending among them
 typical: extract
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
 # one bench at one corner
 sim: extract

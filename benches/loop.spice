@@ -1,9 +1,10 @@
-tetlo loop: ccnf loop gain of one half from two ac runs at the operating point
+tetlo loop: ccnf loop gain of one half from ac runs at the operating point
 
 .include benches/ip.spice
+.include benches/hold.spice
 
 .param vtune=0.9 band=0
-.param rhold=1e12 vhold=0
+.param rhold=1e12 vhold=0 held=0 hold_r=1m
 
 .include benches/pins.spice
 
@@ -18,8 +19,9 @@ xload lo_p lo_n tetlo_load
 * test current into the tail node of the p half
 iinj 0 xdut.xcore.t_p dc 0 ac 1u
 
-* bench-only gate hold, open in the free run
+* bench-only gate holds, both open in the free run: an ideal one and the benches' hold
 rhold xdut.xcore.g_p hold_p {rhold}
+xhold xdut.xcore.g_p hold_p tetlo_hold
 vhold hold_p 0 {vhold}
 
 .control
@@ -55,5 +57,31 @@ ac dec 20 1k 10g
 let s_p = v(xdut.xcore.s_p)
 let t_p = v(xdut.xcore.t_p)
 write loop_held.raw s_p t_p
+
+* gate held through the benches' hold, the held reference of ccnf and noise
+alterparam rhold = 1e12
+alterparam held = 1
+reset
+op
+let moved = abs(v(xdut.xcore.g_p) - $vgop)
+if moved < 1m
+  echo "hold ok"
+else
+  echo "error: the hold network moved the gate operating point"
+  quit 1
+end
+ac dec 20 1k 10g
+let s_p = v(xdut.xcore.s_p)
+let t_p = v(xdut.xcore.t_p)
+write loop_hold.raw s_p t_p
+
+* the same hold through 400 ohm, the held reference of the oscillating benches
+alterparam hold_r = 400
+reset
+op
+ac dec 20 1k 10g
+let s_p = v(xdut.xcore.s_p)
+let t_p = v(xdut.xcore.t_p)
+write loop_damped.raw s_p t_p
 .endc
 .end

@@ -1,10 +1,11 @@
 tetlo noise: low-frequency tank current noise with ccnf and with the gates held, and leeson estimates
 
 .include benches/ip.spice
+.include benches/hold.spice
 
 .param vtune=0.9 band=0
 .param rcoil=1m rshunt=1e12 en0=0
-.param rchoke=1e12 vhold_p=0 vhold_n=0
+.param held=0 hold_r=1m vhold_p=0 vhold_n=0
 
 .include benches/pins.spice
 
@@ -25,13 +26,10 @@ xcoil coil_p coil_n vdd tetlo_coil
 rshunt_p tank_p vdd {rshunt} noisy=0
 rshunt_n tank_n vdd {rshunt} noisy=0
 
-* bench-only gate hold, open in the ccnf runs
-* The hold resistor is noiseless so that the held reference is not charged with bench noise.
-lchoke_p xdut.xcore.g_p choke_p 300n
-rchoke_p choke_p hold_p {rchoke} noisy=0
+* bench-only gate holds, open in the ccnf runs
+xhold_p xdut.xcore.g_p hold_p tetlo_hold
 vhold_p hold_p 0 {vhold_p}
-lchoke_n xdut.xcore.g_n choke_n 300n
-rchoke_n choke_n hold_n {rchoke} noisy=0
+xhold_n xdut.xcore.g_n hold_n tetlo_hold
 vhold_n hold_n 0 {vhold_n}
 
 * input for .noise, which needs an ac source
@@ -58,7 +56,7 @@ foreach held 0 1
   if $held = 1
     alterparam vhold_p = $vgp
     alterparam vhold_n = $vgn
-    alterparam rchoke = 400
+    alterparam held = 1
   end
   reset
   save all

@@ -231,3 +231,91 @@ Layout
   not used, and the script was not mended for it. Runs of the script at other sizes (M1 100
   to 360 um, M3 length 0.15 to 2 um, caps 8 to 30 um) found and fixed five more
   collisions.
+
+Close-in noise and the slow loop
+================================
+
+Flicker corner set by a white plateau
+-------------------------------------
+
+The noise bench took as flicker corner the highest frequency below f0/10 where the
+low-frequency tank current density exceeded twice the density near the carrier. With CCNF the
+density between 1 and 40 MHz is a white plateau (M3's shot noise and the loop's peaking), and
+that plateau set the corner, so the Leeson estimate charged the loop for white noise as if it
+were flicker. The corner is now where the power-law part of a fit A f^-a + W below 1 MHz
+meets the carrier density, and the white level (the fitted W or the mean excess between 1 and
+40 MHz, whichever is larger) multiplies the noise factor by 1 + S_white/S_carrier. Both
+definitions read the same raw files of ``signoff sim signoff/tetlo.toml noise --corner C -j 2``
+on the drawn core before the slow loop (estimates in dBc/Hz):
+
+==============  ==========  ========  =========  ==========  ============  ========  =========
+Corner, mode    Old corner  Old 1MHz  Old 10kHz  New corner  White factor  New 1MHz  New 10kHz
+==============  ==========  ========  =========  ==========  ============  ========  =========
+tt CCNF         2512 kHz    -114.19   -55.62     1273 kHz    3.87 dB       -112.21   -54.69
+tt held         1122 kHz    -116.35   -59.08     2232 kHz    1.26 dB       -113.27   -54.86
+ss_cold CCNF    6310 kHz    -111.06   -51.69     994 kHz     4.49 dB       -112.22   -55.20
+ss_cold held    1122 kHz    -116.42   -59.15     2333 kHz    1.10 dB       -113.36   -54.89
+ff_hot CCNF     1995 kHz    -114.74   -56.49     1400 kHz    3.66 dB       -112.05   -54.36
+ff_hot held     1000 kHz    -116.47   -59.44     1881 kHz    1.41 dB       -113.48   -55.31
+==============  ==========  ========  =========  ==========  ============  ========  =========
+
+With the old definition the 10 kHz estimate put CCNF 3.5 to 7.5 dB behind the held core; with
+the fit the two differ by less than 1 dB on that core, and the CCNF penalty moves into the
+white factor at 1 MHz, where it belongs.
+
+Stiff hold on an oscillating core
+---------------------------------
+
+A bench hold with near zero resistance at low frequency (1.5 uH with 500 ohm across it, then
+300 nH to the gate) makes the loop and noise benches' held reference clean: the held loop gain
+at 10 kHz fell from 0.38, 0.19 and 0.60 with the old 400 ohm hold to under 0.002% of the free
+one. In the oscillating ccnf transient the same hold stopped the bench at ss_cold (the hold
+moved the gate by 3.6 mV) and, in hand runs of that deck at tt and ff_hot, the differential
+peak grew from about 0.9 V to about 2.7 V within 200 ns while the hold sank 3 to 4.7 mA. The
+core has no amplitude control of its own: with its gate bias fixed, M1's mean current
+follows the source level, which follows the peak of the drive, so the fundamental grows with
+the amplitude. CCNF is what holds the mean current. A series resistance restores a little
+loop gain and with it a settled amplitude, but the held figure then depends on it (hand runs
+of the ccnf deck at tt, site ``s``, on the drawn core before the slow loop):
+
+=================  ===================  ==========  ===========
+Series resistance  Held shift (Hz/uA)   Resolution  Suppression
+=================  ===================  ==========  ===========
+1 mohm             no settled state
+100 ohm            under 8 x resolution
+200 ohm            54904                3484        15.9 dB
+400 ohm            23588                411         8.59 dB
+=================  ===================  ==========  ===========
+
+The transients (ccnf and closein) therefore close the same hold through 400 ohm, and the loop
+bench prints the loop gain that this leaves (``hold_damped_gain_pct``) beside the clean hold's
+(``hold_gain_pct``, row ccnf_hold). The runs at the operating point (loop, noise) close it
+through 1 mohm.
+
+Bench faults of the close-in work
+---------------------------------
+
+- A hold step tried in the loop deck started the tank, so the whole-circuit transient
+  oscillated. Only the scratch copy was used, with 20 ohm across the tank.
+- Gate means over a fixed 30 ns window carried 0.8 mV of carrier ripple at ff_hot, too much
+  for a 1 mV hold check. Means over whole carrier cycles carry a few uV.
+- The first closein windows of 10 ns beat the 5 ps time step against the carrier period into
+  a 3 to 4 kHz ripple at tt, band 1, vtune 0.7 V, which read as an unsettled M1 step. The
+  windows are 20 ns, and 5 ps against 2 ps agreed within 1% on the rail step.
+- Segments of 70 to 110 ns left the varactor-gate tail in the next window at ff_hot, band 0.
+  They are 80 to 140 ns, each zero level is held to the larger shift beside it, and a step or
+  zero that still moves fails the run with its segment named.
+- A Tcl concat split ``.options sparse`` over two lines of the operating-point deck, and
+  ngspice stopped on the loose line.
+- signoff empties its run folders on each run, so the first noise raw files of the corner
+  comparison were lost; they were copied out after each later run.
+
+Slow-loop layout
+----------------
+
+- With the MOS capacitor at 80/20 um in two 40 um fingers, Magic's full rules reported
+  "N-diff distance to P-tap must be < 15.0um": the shared middle strip lay about 20 um from the
+  ring's taps. Each MOS-capacitor finger is now a one-finger part in its own ring, and the
+  script stops on an M1 or M3 finger wider than 29 um.
+- The new devices moved the Cx lines, so the planted fault's patch applied only with an
+  offset. It was regenerated at the new lines with the same slip.

@@ -2,11 +2,13 @@
 
 # device sizes (um), as in the netlist
 set m1_w 160;  set m1_l 0.15; set m1_nf 16
-set m3_w 200;  set m3_l 0.5;  set m3_nf 20
+set m3_w 400;  set m3_l 2;    set m3_nf 20
+set cl_w 50;   set cl_l 20;   set cl_nf 1
 set rr_w 10;   set rr_l 56
 set rt_w 20;   set rt_l 5.2
 set cf 26;     set c2 18.8;   set cx 19
-set rg_l 34;    set rg_width 1p41
+set rg_l 34;   set rg_width 1p41
+set rd_l 17;   set rd_width 1p41
 set var_w 416; set var_l 0.5; set var_nf 104; set var_parts 4
 set couple 25.6; set bank 13.6;   set trim 0
 set switch_w 120; set switch_l 0.15; set switch_nf 24
@@ -248,6 +250,14 @@ foreach {name nf} [list m1 $m1_nf m3 $m3_nf] {
     }
 }
 set finger [dict create m1 [expr {double($m1_w) / $m1_nf}] m3 [expr {double($m3_w) / $m3_nf}]]
+
+# a wider finger puts the middle of an inner strip more than 15 um from the ring (LU.2)
+dict for {name width} $finger {
+    if {$width > 29} {
+        error "$name fingers of $width um are too wide; raise its nf"
+    }
+}
+
 set m1_cell [generate nfet_01v8 w [dict get $finger m1] l $m1_l nf [expr {$m1_nf / 2}] viagb 100]
 set m3_cell [generate nfet_01v8 w [dict get $finger m3] l $m3_l nf [expr {$m3_nf / 2}] viagb 100]
 
@@ -283,11 +293,29 @@ if {$trim > 0} {
 set cap_cell(couple) [generate cap_mim_m3_1 w $couple l $couple]
 set widest [tcl::mathfunc::max $c2 $cf $cx $bank $couple]
 
+# inside each column: rd, the gl channel and the mos capacitor, clear of the band inverter
+set cl_finger [expr {double($cl_w) / $cl_nf}]
+set cl_cell [generate nfet_01v8 w $cl_finger l $cl_l nf 1 viagb 100]
+set rd_cell [generate res_high_po_$rd_width l $rd_l guard 0]
+set down_cell [generate nfet_01v8 w $inv_down_w l $inv_l nf 1 viagb 100]
+set up_cell [generate pfet_01v8 w $inv_up_w l $inv_l nf 1 viagb 100]
+set axis_reach 0
+foreach {cell layer} [list $down_cell psubdiff $up_cell nsubdiff] {
+    lassign [extent [shapes $cell $layer]] a - c -
+    set axis_reach [expr {max($axis_reach, 3.0 + max(-$a, $c) + 1.7)}]
+}
+lassign [extent [shapes $cl_cell psubdiff]] a - c -
+set inner [expr {$widest / 2.0 + 1.7 + 1.75 + 1.6 + $cl_nf * ($c - $a + 0.6) + 0.4 + $axis_reach}]
+
 # the columns keep clear of the axis, where the band and vtune lines run on metal3
-set x_tank [expr {-max($row_half + 2.5, $widest / 2.0 + 4.5)}]
+set x_tank [expr {-max($row_half + 2.5, $widest / 2.0 + 4.5, $inner)}]
 set x_g [expr {$x_tank - $widest / 2.0 - 0.2 - 1.34 - 2.4}]
 set x_s [expr {$x_g - 2.0}]
 set x_t [expr {$x_s - 2.0}]
+
+# rd stands in the metal3 clearance of the column, so only the gl channel costs width
+set x_rd [expr {$x_tank + $widest / 2.0 + 1.7}]
+set x_gl [expr {$x_rd + 1.75}]
 
 # row tracks out to the channels; p to the left, n mirrored to the right
 foreach side {-1 1} half {p n} {
@@ -295,10 +323,14 @@ foreach side {-1 1} half {p n} {
     set i [expr {$half eq "p" ? 0 : 3}]
     to_channel $far [expr {$side * -$x_s}] [lindex $m1_tracks $i]
     to_channel $far [expr {$side * -$x_t}] [lindex $m3_tracks $i]
-    set i [expr {$half eq "p" ? 1 : 2}]
-    to_channel $far [expr {$side * -$x_g}] [lindex $m3_tracks $i]
     to_channel $far [expr {$side * -$x_g}] [dict get $g_tracks $half]
     to_channel $far [expr {$side * -$x_s}] [dict get $s_tracks $half]
+
+    # the gl channel can land inside the feedback row, so its drain track spans the whole row
+    set i [expr {$half eq "p" ? 1 : 2}]
+    lassign [lindex $m3_tracks $i] t0 t1
+    rect metal2 [expr {-$row_half}] $t0 $row_half $t1
+    to_channel $far [expr {$side * -$x_gl}] [lindex $m3_tracks $i]
 
     # drain track up to the tank trunk
     lassign [lindex $m1_tracks $i] t0 t1
@@ -420,11 +452,67 @@ proc mim_up {info side} {
     list $x $y
 }
 
-set y_b [expr {max($rr_top, [lindex [dict get $s_tracks p] 1]) + 6.0}]
+set y_b [expr {max($rr_top, [lindex [dict get $s_tracks p] 1]) + 7.2}]
+set line_y [dict create vss [expr {$y_b - 1.4}] vdd_en [expr {$y_b - 2.6}] band_b [expr {$y_b - 3.8}] \
+    gl [expr {$y_b - 5.0}] g [expr {$y_b - 6.2}]]
+
+# mos capacitor and rd on gl, inside the column
+
+# every finger of the mos capacitor is a part in its own ring, side by side from the gl
+# channel inward, because a long gate puts a shared strip more than 15 um from a tap (LU.2)
+lassign [extent [shapes $cl_cell psubdiff]] a b c d
+lassign [extent [shapes $rd_cell metal1]] - e0 - -
+set cl_gate_y [expr {$y_b + 0.5 + $d - $b + 1.0}]
+foreach side {-1 1} half {p n} {
+    set flip [expr {$side > 0}]
+    for {set k 0} {$k < $cl_nf} {incr k} {
+        set x0 [expr {$x_gl + 1.6 + $k * ($c - $a + 0.6)}]
+        place cl_${half}_$k $cl_cell [mx $side [expr {$x0 - $a}]] [expr {$y_b + 0.5 - $b}] $flip
+        set info [mos_info cl_${half}_$k $cl_finger]
+        lassign [mos_gate $info [expr {$cl_gate_y + 0.5}]] s0 s1
+        rect via1 $s0 [expr {$cl_gate_y - 0.42}] $s1 [expr {$cl_gate_y + 0.42}]
+
+        # strips onto the track, ring and track down to the vss line on the axis side
+        lassign [dict get $info span] y0 y1
+        set ym [expr {0.5 * ($y0 + $y1)}]
+        mos_tap $info 0 [expr {$ym - 0.9}] [expr {$ym + 0.9}]
+        mos_tap $info 1 [expr {$ym - 0.9}] [expr {$ym + 0.9}]
+        lassign [dict get $info outer] o0 - o2 -
+        set xv [expr {$side < 0 ? $o2 - 0.6 : $o0 + 0.6}]
+        lassign [dict get $info ring] - r1 - r3
+        rect metal1 [expr {$xv - 0.4}] [expr {$r1 - 0.2}] [expr {$xv + 0.4}] $r3
+        rect via1 [expr {$xv - 0.3}] [expr {$r1 - 0.14}] [expr {$xv + 0.3}] [expr {$r3 - 0.03}]
+        rect metal2 [expr {$xv - 0.36}] [expr {[dict get $line_y vss] - 0.4}] [expr {$xv + 0.36}] [expr {$ym + 1.0}]
+        if {$k == 0} {
+            set track_from [expr {[lindex [dict get $info strips] 0] + $side * 0.2}]
+        }
+    }
+    rect metal2 $track_from [expr {$ym - 1.0}] $xv [expr {$ym + 1.0}]
+    to_channel $s1 [mx $side $x_gl] [list [expr {$cl_gate_y - 0.5}] [expr {$cl_gate_y + 0.5}]]
+
+    # rd: low end down to the g line and out to the g channel, high end to the gl channel
+    set xr [mx $side $x_rd]
+    place rd_$half $rd_cell $xr [expr {$y_b - $e0}] $flip
+    lassign [res_info rd_$half] pad_low pad_high
+    set yl [dict get $line_y g]
+    rect metal1 [expr {$xr - 0.15}] [expr {$yl - 0.4}] [expr {$xr + 0.15}] [expr {[lindex $pad_low 1] + 0.3}]
+    rect via1 [expr {$xr - 0.13}] [expr {$yl - 0.3}] [expr {$xr + 0.13}] [expr {$yl + 0.3}]
+    to_channel [expr {$xr - $side * 0.5}] [mx $side $x_g] [list [expr {$yl - 0.4}] [expr {$yl + 0.4}]]
+    set yh [expr {0.5 * ([lindex $pad_high 1] + [lindex $pad_high 3])}]
+    rect via1 [expr {$xr - 0.4}] [expr {$yh - 0.13}] [expr {$xr + 0.4}] [expr {$yh + 0.13}]
+    to_channel [expr {$xr + $side * 0.5}] [mx $side $x_gl] [list [expr {$yh - 0.4}] [expr {$yh + 0.4}]]
+    set gl_top [expr {max($cl_gate_y + 0.5, $yh + 0.4)}]
+}
+
 set y_caps [expr {$y_b + 1.0}]
 set y $y_caps
 foreach name $column {
     lassign [extent [shapes $cap_cell($name) mimcap]] c0 c1 c2x c3
+
+    # the lower cx crossing passes above the gl channel
+    if {$name eq "cx"} {
+        set y [expr {max($y, $gl_top + 1.4 - 0.25 * ($c3 - $c1))}]
+    }
     foreach side {-1 1} half {p n} {
         place ${name}_$half $cap_cell($name) [mx $side [expr {$x_tank - 0.5 * ($c0 + $c2x)}]] [expr {$y - $c1}] [expr {$side > 0}]
         set cap($name,$half) [mim_info ${name}_$half]
@@ -528,11 +616,9 @@ foreach {name device l low high} [list \
         plate_bottom 0p35 $plate_l vss plate \
         gate_top 0p35 $gate_top_l vdd_en var \
         plate_top 0p35 $plate_l band_b plate \
-        rg $rg_width $rg_l g vdd_en] {
+        rg $rg_width $rg_l gl vdd_en] {
     lappend res_cells $name [generate res_high_po_$device l $l guard 0] $low $high
 }
-set line_y [dict create vss [expr {$y_b - 1.4}] vdd_en [expr {$y_b - 2.6}] band_b [expr {$y_b - 3.8}] \
-    g [expr {$y_b - 5.0}]]
 set top_y [dict create plate $cap_y(bank) var $cap_y(couple) vdd_en $t1]
 foreach side {-1 1} half {p n} {
     set k 0
@@ -558,7 +644,7 @@ foreach side {-1 1} half {p n} {
         incr k
     }
 
-    # bottom lines: vss and vdd_en from the outer verticals, band_b on to the axis, g to its channel
+    # bottom lines: vss and vdd_en from the outer verticals, band_b on to the axis, gl to its channel
     foreach net {vss vdd_en band_b} from [list $x_vss $x_vdd [expr {$x_bank + 9.0}]] {
         set yl [dict get $line_y $net]
         rect metal2 [mx $side [expr {$from - 0.5}]] [expr {$yl - 0.4}] 0 [expr {$yl + 0.4}]
@@ -567,8 +653,8 @@ foreach side {-1 1} half {p n} {
         set yl [dict get $line_y $net]
         rect via1 [mx $side [expr {$from - 0.3}]] [expr {$yl - 0.3}] [mx $side [expr {$from + 0.3}]] [expr {$yl + 0.3}]
     }
-    set yl [dict get $line_y g]
-    to_channel [expr {$res_x(rg,$half) + $side * 0.5}] [mx $side $x_g] [list [expr {$yl - 0.4}] [expr {$yl + 0.4}]]
+    set yl [dict get $line_y gl]
+    to_channel [expr {$res_x(rg,$half) + $side * 0.5}] [mx $side $x_gl] [list [expr {$yl - 0.4}] [expr {$yl + 0.4}]]
 
     # vdd_en across the whole block
     rect metal2 [mx $side [expr {$x_vdd - 0.5}]] [expr {$t1 - 0.4}] 0 [expr {$t1 + 0.4}]
@@ -612,8 +698,6 @@ lassign [dict get $info ring] r0 r1 r2 r3
 set switch_ring [list $r1 $r3]
 
 # band inverter on the axis, above the bottom lines
-set down_cell [generate nfet_01v8 w $inv_down_w l $inv_l nf 1 viagb 100]
-set up_cell [generate pfet_01v8 w $inv_up_w l $inv_l nf 1 viagb 100]
 lassign [extent [shapes $up_cell nsubdiff]] - u0 - u1
 set y_inv [expr {$y_b + 0.5 - $u0}]
 place inv_down $down_cell -3.0 $y_inv
@@ -668,6 +752,7 @@ foreach side {-1 1} half {p n} {
             $x_s [expr {min($s_foot($half), [lindex $m1_tracks 0 0])}] $s_top($half) \
             $x_s [expr {$cap_y(couple) - 0.4}] [expr {$y_gate + 0.5}] \
             $x_g [lindex [dict get $g_tracks $half] 0] $g_top($half) \
+            $x_gl [lindex $m3_tracks [expr {$half eq "p" ? 1 : 2}] 0] $gl_top \
             $x_t $t_foot($half) [lindex [lindex $m3_tracks 3] 1]] {
         rect metal3 [mx $side [expr {$x - 0.6}]] $y0 [mx $side [expr {$x + 0.6}]] $y1
     }
@@ -688,6 +773,7 @@ foreach side {-1 1} half {p n} {
     dict set probe_at s_$half [list metal3 [mx $side $x_s] [expr {$s_top($half) - 1.0}]]
     dict set probe_at t_$half [list metal3 [mx $side $x_t] [expr {$t_foot($half) + 1.0}]]
     dict set probe_at g_$half [list metal3 [mx $side $x_g] [expr {$g_top($half) - 1.0}]]
+    dict set probe_at gl_$half [list metal3 [mx $side $x_gl] [expr {$y_b + 1.0}]]
     dict set probe_at var_$half [list metal3 [mx $side $x_s] [expr {$cap_y(couple) + 2.0}]]
     dict set probe_at plate_$half [list metal2 [mx $side $x_t] $cap_y(bank)]
 }

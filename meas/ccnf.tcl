@@ -1,4 +1,6 @@
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] ccnf_analysis.tcl]
 
 proc ccnf::probes {data} {
     foreach half {p n} {

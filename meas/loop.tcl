@@ -1,19 +1,24 @@
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] loop_analysis.tcl]
 
 meas::run loop {
-    foreach mode {free held} {
+    set modes {free held hold damped}
+    foreach mode $modes {
         set data [raw::load [meas::path loop_$mode.raw]]
         set freqs($mode) [raw::vector $data frequency]
         set h($mode) [list \
-            [osc::diff [raw::vector $data v(s_p)] [raw::vector $data v(t_p)]] \
-            [osc::diff [raw::imag $data v(s_p)] [raw::imag $data v(t_p)]]]
+            [wave::diff [raw::vector $data v(s_p)] [raw::vector $data v(t_p)]] \
+            [wave::diff [raw::imag $data v(s_p)] [raw::imag $data v(t_p)]]]
     }
-    if {[llength $freqs(free)] != [llength $freqs(held)]} {
-        error "loop_free.raw and loop_held.raw have different sweeps"
-    }
-    foreach a $freqs(free) b $freqs(held) {
-        if {abs($a - $b) > 1e-9 * abs($a)} {
-            error "loop_free.raw and loop_held.raw have different sweeps"
+    foreach mode [lrange $modes 1 end] {
+        if {[llength $freqs(free)] != [llength $freqs($mode)]} {
+            error "loop_free.raw and loop_$mode.raw have different sweeps"
+        }
+        foreach a $freqs(free) b $freqs($mode) {
+            if {abs($a - $b) > 1e-9 * abs($a)} {
+                error "loop_free.raw and loop_$mode.raw have different sweeps"
+            }
         }
     }
 
@@ -21,4 +26,6 @@ meas::run loop {
     meas::print t_dc_db [dict get $loop dc]
     meas::print crossover_mhz [expr {1e-6 * [dict get $loop crossover]}]
     meas::print pm_deg [dict get $loop margin]
+    meas::print hold_gain_pct [loop::hold_gain $freqs(free) $h(free) $h(held) $h(hold)]
+    meas::print hold_damped_gain_pct [loop::hold_gain $freqs(free) $h(free) $h(held) $h(damped)]
 }

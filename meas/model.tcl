@@ -1,4 +1,5 @@
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] model_analysis.tcl]
 
 set points {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
 set ends {lo 0.2 hi 1.6}
@@ -82,7 +83,7 @@ proc main {} {
     set drive {}
     foreach key {f amplitude} {
         set values [lmap vtune $points {dict get $block(0,$vtune) $key}]
-        lappend drive [osc::at $points $values 0.9]
+        lappend drive [wave::at $points $values 0.9]
     }
     lassign $drive frequency amplitude
     set fields [dict merge $base [dict create frequency $frequency amplitude $amplitude length 15n]]

@@ -1,4 +1,7 @@
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] pick.tcl]
+source [file join [file dirname [info script]] negres_analysis.tcl]
 
 meas::run negres {
     set ratios {}

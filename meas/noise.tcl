@@ -1,4 +1,6 @@
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] noise_analysis.tcl]
 
 meas::run noise {
     set data [raw::load [meas::path noise_carrier.raw]]
@@ -7,8 +9,8 @@ meas::run noise {
     set n [raw::vector $data v(tank_n)]
 
     # settled carrier
-    set gate [osc::settled $t $p $n]
-    set f0 [osc::frequency $t [osc::diff $p $n] [dict get $gate middle] [dict get $gate end]]
+    set gate [wave::settled $t $p $n]
+    set f0 [wave::frequency $t [wave::diff $p $n] [dict get $gate middle] [dict get $gate end]]
     set tank [noise::tank $f0]
     set gll [dict get $tank gll]
     set ql [dict get $tank ql]
@@ -20,11 +22,17 @@ meas::run noise {
             [raw::vector $data onoise_spectrum] $f0 $gll]
     }
 
-    foreach {label offset} {1mhz 1e6 10khz 1e4} {
-        foreach mode {ccnf held} suffix {{} _held} {
-            meas::print pn_${label}${suffix}_dbchz [noise::leeson $offset $f0 $ql $power \
-                [dict get $spectrum($mode) factor] [dict get $spectrum($mode) corner]]
+    foreach mode {ccnf held} suffix {{} _held} {
+        set corner [dict get $spectrum($mode) corner]
+        foreach {label offset} {1mhz 1e6 10khz 1e4} {
+            meas::print pn_${label}${suffix}_dbchz \
+                [noise::leeson $offset $f0 $ql $power [dict get $spectrum($mode) factor] $corner]
         }
+        meas::print pn_1mhz_nofloor${suffix}_dbchz \
+            [noise::leeson 1e6 $f0 $ql $power [dict get $spectrum($mode) thermal] $corner]
+        meas::print flicker_corner${suffix}_khz [expr {1e-3 * $corner}]
+        meas::print white_floor${suffix}_db \
+            [expr {10.0 * log10(1.0 + [dict get $spectrum($mode) white] / [dict get $spectrum($mode) carrier])}]
     }
     meas::print ccnf_noise_db \
         [noise::ratio [dict get $spectrum(held) s_10k] [dict get $spectrum(ccnf) s_10k]]

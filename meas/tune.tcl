@@ -1,4 +1,7 @@
-source [file join [file dirname [info script]] lib.tcl]
+source [file join [file dirname [info script]] bench.tcl]
+source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] tune_analysis.tcl]
 
 meas::run tune {
     set complete 1
@@ -13,10 +16,10 @@ meas::run tune {
                 set t [raw::vector $data time]
                 set p [raw::vector $data v(tank_p)]
                 set n [raw::vector $data v(tank_n)]
-                if {[catch {osc::settled $t $p $n} gate]} {
+                if {[catch {wave::settled $t $p $n} gate]} {
                     error "$name: $gate"
                 }
-                set f [osc::frequency $t [osc::diff $p $n] [dict get $gate middle] [dict get $gate end]]
+                set f [wave::frequency $t [wave::diff $p $n] [dict get $gate middle] [dict get $gate end]]
                 set stress [tune::stress $data]
                 meas::print f_b${band}_v${vtune}_ghz [expr {1e-9 * $f}]
                 meas::print var_oxide_b${band}_v${vtune}_v [dict get $stress oxide]

@@ -1,6 +1,6 @@
 * tetlo_ccnf_half: one half of the ccnf colpitts core
 
-.subckt tetlo_ccnf_half vss d d_opp g s t
+.subckt tetlo_ccnf_half vss d d_opp g gl s t
 
 * switching device
 * 160 um at about 13 uA/um. Every finger adds cgs, cgd, drain junction and source strap
@@ -8,8 +8,11 @@
 xm1 d g s vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 
 * feedback device, gate on s and source on t, so its vgs is the drop on rr
-* 200 um at l=0.5 keeps it in weak inversion (about 0.25 uA/um at tt) for the highest gm3 rg
-xm3 g s t vss sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xm3 gl s t vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
+
+* slow loop node
+xcl vss gl vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ mos capacitor on gl
+xrd gl g vss sky130_fd_pr__res_high_po_1p41 l=17 $ rd to the rf gate
 
 * current sampling and tail
 * rr 271 ohm sets id1 = vgs3/rr near 2.1 mA at tt. A lower rr raises the ratio, but it takes

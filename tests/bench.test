@@ -4,7 +4,8 @@ namespace import ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
 source [file join $tests cases gen_core_noise.tcl]
-source [file join [file dirname $tests] meas lib.tcl]
+source [file join $tests cases gen_loop_hold.tcl]
+source [file join [file dirname $tests] meas pick.tcl]
 
 # osc
 
@@ -247,7 +248,7 @@ file delete -force $first
 
 test loop-e2e-1 {loop margin, crossover and dc gain} -body {
     set dir [gen::tempdir]
-    gen::loop $dir 100.0 [expr {1e8 / sqrt(4999)}] 1e8
+    gen::loophold $dir 100.0 [expr {1e8 / sqrt(4999)}] 1e8 0.004
     set run [gen::bench loop $dir]
     file delete -force $dir
     gen::all [gen::near [dict get $run status] 0 0] [gen::figure $run pm_deg 45.81 1.0] \
@@ -256,7 +257,7 @@ test loop-e2e-1 {loop margin, crossover and dc gain} -body {
 
 test loop-e2e-2 {loop that never crosses fails} -body {
     set dir [gen::tempdir]
-    gen::loop $dir 100.0 1e6 1e8 1e7
+    gen::loophold $dir 100.0 1e6 1e8 0.004 1e3 1e7
     set run [gen::bench loop $dir]
     file delete -force $dir
     list [dict get $run status] [dict get $run err]
@@ -298,8 +299,8 @@ test negres-e2e-missing {negres with a file missing prints no smallest ratio} -b
 } -result {1 0 1}
 
 # noise: spectra a (1 + 100 kHz / f) on the sweep's dec 20 grid from 1 kHz, with a at
-# 4 k 300 K gll for the ccnf core and three times that held, so the noise factors are 2 and 4,
-# the corner is the grid point below 100 kHz (89.125 kHz) and held over ccnf is 4.7712 dB
+# 4 k 300 K gll for the ccnf core and three times that held, so the noise factors are 2 and 4
+# before the white floor a doubles them, the fitted corner is 100 kHz and held over ccnf is 4.7712 dB
 
 set dir [gen::tempdir]
 gen::noisefiles $dir
@@ -307,9 +308,13 @@ set run [gen::bench noise $dir]
 
 test noise-e2e-1 {noise estimates for both cores} -body {
     gen::all [gen::near [dict get $run status] 0 0] \
-        [gen::figure $run pn_1mhz_dbchz -124.866 0.05] [gen::figure $run pn_10khz_dbchz -75.275 0.05] \
-        [gen::figure $run pn_1mhz_held_dbchz -121.856 0.05] \
-        [gen::figure $run pn_10khz_held_dbchz -72.265 0.05] [gen::figure $run estimate 1 0]
+        [gen::figure $run pn_1mhz_dbchz -121.815 0.05] [gen::figure $run pn_10khz_dbchz -71.816 0.05] \
+        [gen::figure $run pn_1mhz_held_dbchz -118.807 0.05] \
+        [gen::figure $run pn_10khz_held_dbchz -68.807 0.05] \
+        [gen::figure $run pn_1mhz_nofloor_dbchz -124.825 0.05] \
+        [gen::figure $run pn_1mhz_nofloor_held_dbchz -121.817 0.05] \
+        [gen::figure $run flicker_corner_khz 100.0 0.1] [gen::figure $run flicker_corner_held_khz 100.0 0.1] \
+        [gen::figure $run white_floor_db 3.0103 0.01] [gen::figure $run estimate 1 0]
 } -result ok
 
 test noise-e2e-2 {noise ratio of held over ccnf in both orders} -body {
@@ -322,7 +327,9 @@ test noise-e2e-2 {noise ratio of held over ccnf in both orders} -body {
 
 test noise-e2e-3 {noise prints exactly its figures} -body {
     lsort [dict keys [dict get $run figures]]
-} -result [lsort {pn_1mhz_dbchz pn_10khz_dbchz pn_1mhz_held_dbchz pn_10khz_held_dbchz ccnf_noise_db estimate}]
+} -result [lsort {pn_1mhz_dbchz pn_10khz_dbchz pn_1mhz_held_dbchz pn_10khz_held_dbchz pn_1mhz_nofloor_dbchz
+    pn_1mhz_nofloor_held_dbchz flicker_corner_khz flicker_corner_held_khz white_floor_db white_floor_held_db
+    ccnf_noise_db estimate}]
 
 file delete -force $dir
 

@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
 source [file join $tests cases model_gen.tcl]
-source [file join [file dirname $tests] meas lib.tcl]
+source [file join [file dirname $tests] meas model_analysis.tcl]
 
 set dir [gen::tempdir]
 set pi [expr {acos(-1)}]

@@ -3,7 +3,9 @@ namespace import ::tcltest::*
 
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
-source [file join [file dirname $tests] meas lib.tcl]
+source [file join [file dirname $tests] meas raw.tcl]
+source [file join [file dirname $tests] meas wave.tcl]
+source [file join [file dirname $tests] meas pick.tcl]
 
 set dir [gen::tempdir]
 
@@ -37,8 +39,8 @@ foreach {case file} {binary sine_bin.raw ascii sine_asc.raw} {
         set t [raw::vector $data time]
         set v [raw::vector $data v(a)]
         gen::all \
-            [gen::near [osc::frequency $t $v 10e-9 60e-9] 100e6 100e3] \
-            [gen::near [osc::amplitude $t $v 10e-9 60e-9] 0.5 1e-3] \
+            [gen::near [wave::frequency $t $v 10e-9 60e-9] 100e6 100e3] \
+            [gen::near [wave::amplitude $t $v 10e-9 60e-9] 0.5 1e-3] \
             [expr {[dict get $data plot] eq "Transient Analysis" ? "ok" : [dict get $data plot]}]
     } -result ok
 

@@ -4,7 +4,24 @@ namespace import ::tcltest::*
 set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
 source [file join $tests cases gen_tune.tcl]
-source [file join [file dirname $tests] meas lib.tcl]
+source [file join [file dirname $tests] meas tune_analysis.tcl]
+
+# band ends, with the ends and the bands in either order
+
+test band-1.1 {bottom and top with the ends in either order} -body {
+    list [band::bottom {2.62 2.45} {2.30 2.47}] [band::bottom {2.47 2.30} {2.45 2.62}] \
+        [band::top {2.62 2.45} {2.30 2.47}] [band::top {2.47 2.30} {2.45 2.62}]
+} -result {2.30 2.30 2.62 2.62}
+
+test band-1.2 {overlap with the ends and the bands in either order} -body {
+    lmap pair {{{2.45 2.62} {2.30 2.47}} {{2.62 2.45} {2.47 2.30}} {{2.47 2.30} {2.62 2.45}}} {
+        format %.4f [band::overlap {*}$pair]
+    }
+} -result {0.0200 0.0200 0.0200}
+
+test band-1.3 {bands apart give a negative overlap} -body {
+    list [format %.4f [band::overlap {2.40 2.60} {2.20 2.35}]] [format %.4f [band::overlap {2.35 2.20} {2.60 2.40}]]
+} -result {-0.0500 -0.0500}
 
 # oxide and plate picks
 

@@ -13,6 +13,19 @@ proc gen::tempdir {} {
 }
 
 # times from t0 to t1, each step drawn between 0.5 and 1.5 times step
+# frequencies from fmin to fmax, 20 a decade
+proc gen::sweep {fmin fmax} {
+    set freqs {}
+    for {set k 0} {1} {incr k} {
+        set f [expr {$fmin * 10 ** ($k / 20.0)}]
+        if {$f > $fmax * 1.0001} {
+            break
+        }
+        lappend freqs $f
+    }
+    return $freqs
+}
+
 proc gen::grid {t0 t1 step {seed 11}} {
     expr {srand($seed)}
     set result [list $t0]
@@ -258,34 +271,6 @@ proc gen::steps {f0 slope {drift {0 60e3 -40e3 20e3 0}}} {
 }
 
 # loop gain t0 / ((1 + jf/p1)(1 + jf/p2)) with the held response g = 0.5 / (1 + jf/1 GHz)
-proc gen::loop {dir t0 p1 p2 {fmax 1e10}} {
-    set freqs {}
-    for {set k 0} {1} {incr k} {
-        set f [expr {1e3 * 10 ** ($k / 20.0)}]
-        if {$f > $fmax * 1.0001} {
-            break
-        }
-        lappend freqs $f
-    }
-    foreach mode {free held} {
-        set s($mode) {{} {}}
-    }
-    set tail [list [lrepeat [llength $freqs] 0.1] [lrepeat [llength $freqs] 0.05]]
-    foreach f $freqs {
-        set g [gen::Cdiv {0.5 0.0} [list 1.0 [expr {$f / 1e9}]]]
-        set loop [gen::Cdiv [list $t0 0.0] [gen::Cmul [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
-        set free [gen::Cdiv $g [list [expr {1.0 + [lindex $loop 0]}] [lindex $loop 1]]]
-        foreach mode {free held} h [list $free $g] {
-            lset s($mode) 0 end+1 [expr {[lindex $h 0] + 0.1}]
-            lset s($mode) 1 end+1 [expr {[lindex $h 1] + 0.05}]
-        }
-    }
-    foreach mode {free held} {
-        gen::raw [file join $dir loop_$mode.raw] {AC Analysis} {frequency v(s_p) v(t_p)} \
-            [list [list $freqs [lrepeat [llength $freqs] 0.0]] $s($mode) $tail] binary 1
-    }
-}
-
 proc gen::Cmul {a b} {
     lassign $a ar ai
     lassign $b br bi

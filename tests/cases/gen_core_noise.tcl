@@ -1,14 +1,7 @@
 # noise bench inputs: a settled carrier and two spectra of the form a (1 + corner / f)
 
 proc gen::spectrum {path level corner {fmin 1e3} {fmax 1e10}} {
-    set freqs {}
-    for {set k 0} {1} {incr k} {
-        set f [expr {$fmin * 10 ** ($k / 20.0)}]
-        if {$f > $fmax * 1.0001} {
-            break
-        }
-        lappend freqs $f
-    }
+    set freqs [gen::sweep $fmin $fmax]
     set onoise [lmap f $freqs {expr {2.0 * sqrt($level * (1.0 + $corner / $f))}}]
     gen::raw $path {Noise Spectral Density Curves} {frequency onoise_spectrum} [list $freqs $onoise]
 }
