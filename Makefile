@@ -3,7 +3,7 @@ BENCHES := osc tune ccnf negres loop noise closein model
 BENCH ?= osc
 CORNER ?= tt
 
-.PHONY: all typical sim test check-netlist signoff lock clean block crossings layout extract png
+.PHONY: all typical sim test check-netlist signoff lock clean block crossings closein-peak layout extract png
 
 all: test typical
 
@@ -39,6 +39,10 @@ crossings: extract
 	    grep -E '^row |error' build/crossings/$$corner.$$bench.log || true; \
 	  done; \
 	done
+
+# close-in phase noise at the peak vco gain (tt, vtune 0.7 V), outside ci
+closein-peak: extract
+	signoff sim $(CONFIG) closein --corner tt --at vtune=0.7 --samples 0
 
 lock:
 	signoff lock

@@ -4,7 +4,7 @@ tetlo ccnf: frequency shift per uA injected at the switching-device source side,
 .include benches/hold.spice
 
 .param vtune=0.9 band=0
-.param gain_t=1u gain_s=0 held=0 hold_r=400 vhold_p=0 vhold_n=0
+.param gain_t=1u gain_s=0 held=0 hold_r=1m vhold_p=0 vhold_n=0
 
 .include benches/pins.spice
 
@@ -29,14 +29,14 @@ ginj_t_n 0 xdut.xcore.t_n inj 0 {gain_t}
 ginj_s_p 0 xdut.xcore.s_p inj 0 {gain_s}
 ginj_s_n 0 xdut.xcore.s_n inj 0 {gain_s}
 
-* bench-only gate holds, open in the ccnf runs
-xhold_p xdut.xcore.g_p hold_p tetlo_hold
+* bench-only holds of the level nodes gl, open in the ccnf runs
+xhold_p xdut.xcore.gl_p hold_p tetlo_hold
 vhold_p hold_p 0 {vhold_p}
-xhold_n xdut.xcore.g_n hold_n tetlo_hold
+xhold_n xdut.xcore.gl_n hold_n tetlo_hold
 vhold_n hold_n 0 {vhold_n}
 
 .save v(tank_p) v(tank_n) v(inj) v(xdut.xcore.s_p) v(xdut.xcore.t_p) v(xdut.xcore.g_p)
-+ v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n)
++ v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n) v(xdut.xcore.gl_p) v(xdut.xcore.gl_n)
 .tran 2p 460n
 
 .control
@@ -63,20 +63,20 @@ foreach k 1 2
       quit 1
     end
   end
-  * the gate levels go to gate_levels.log, because every figure that the run prints is judged
-  meas tran hold_p avg v(xdut.xcore.g_p) from=130n to=160n >> gate_levels.log
-  meas tran hold_n avg v(xdut.xcore.g_n) from=130n to=160n >> gate_levels.log
+  * the levels go to gate_levels.log, because every figure that the run prints is judged
+  meas tran hold_p avg v(xdut.xcore.gl_p) from=130n to=160n >> gate_levels.log
+  meas tran hold_n avg v(xdut.xcore.gl_n) from=130n to=160n >> gate_levels.log
   set holdp = $&hold_p
   set rawfile = "ccnf_{$site}_free.raw"
   write $rawfile v(tank_p) v(tank_n) v(inj) v(xdut.xcore.s_p) v(xdut.xcore.t_p) v(xdut.xcore.g_p) v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n)
 
-  * gates held at the measured bias
+  * level nodes held at their measured levels
   alterparam vhold_p = $&hold_p
   alterparam vhold_n = $&hold_n
   alterparam held = 1
   reset
   run
-  meas tran drift_p avg v(xdut.xcore.g_p) from=130n to=160n >> gate_levels.log
+  meas tran drift_p avg v(xdut.xcore.gl_p) from=130n to=160n >> gate_levels.log
   let moved = abs(drift_p - $holdp)
   if moved < 5m
     echo "hold ok"

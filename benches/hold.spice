@@ -1,19 +1,18 @@
-* bench-only hold of a gate at the level node, open while the global parameter held is 0 and
-* closed through hold_r while it is 1; every resistor is noiseless so that the held reference
-* carries no bench noise
-* The runs at the operating point close it through 1 mohm. An oscillating core whose gates are
-* held that stiffly has no amplitude control and runs away, so the transients close it through
-* 400 ohm and the loop bench prints the loop gain that this leaves.
+* bench-only hold of a level node, open while the global parameter held is 0 and closed
+* through hold_r while it is 1; every resistor is noiseless so that the held reference carries
+* no bench noise
+* The benches hold each half's level node gl, where M3's drain and the gate load meet; the
+* loop passes through it, and its MOS capacitor already shorts the carrier there, so the hold
+* never reaches the RF gate.
+* Every bench closes it through 1 mohm. Held at the rf gate that stiffly, the first core ran
+* away in its transients; held at gl behind rd and the mos capacitor it settles.
 
 .subckt tetlo_hold gate level
 * switch: hold_r closed, 1 tohm open
 rswitch level choke {held > 0.5 ? hold_r : 1e12} noisy=0
-* 1.5 uH with the small choke is 0.11 ohm at 10 kHz against the 8.1 kohm gate load; at the
-* small choke's ring near 240 MHz it is 2.3 kohm, so rdamp alone sits in series there
-lchoke choke damp 1.5u
-* across the large choke, so that it adds no resistance at low frequency; 500 ohm is about
-* sqrt(300n/1.5p) and damps the small choke's ring with the gate node
-rdamp choke damp 500 noisy=0
-* next to the gate: 4.1 to 5.1 kohm from 2.2 to 2.7 GHz, about 100 times the gate node's own
-lgate damp gate 300n
+* 1 uH is 0.06 ohm at 10 kHz and 6 ohm at 1 MHz, against the 8.1 kohm gate load
+lchoke choke gate 1u
+* across the choke, so that it adds no resistance at low frequency; 1 kohm damps the choke's
+* ring with the level node's capacitance
+rdamp choke gate 1k noisy=0
 .ends tetlo_hold

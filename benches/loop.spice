@@ -19,9 +19,11 @@ xload lo_p lo_n tetlo_load
 * test current into the tail node of the p half
 iinj 0 xdut.xcore.t_p dc 0 ac 1u
 
-* bench-only gate holds, both open in the free run: an ideal one and the benches' hold
+* bench-only holds, both open in the free run: an ideal one at the rf gate, which breaks the
+* loop where it acts on m1, and the benches' hold at the level node, at the same dc level
+* because no dc current flows in rd
 rhold xdut.xcore.g_p hold_p {rhold}
-xhold xdut.xcore.g_p hold_p tetlo_hold
+xhold xdut.xcore.gl_p hold_p tetlo_hold
 vhold hold_p 0 {vhold}
 
 .control
@@ -58,7 +60,7 @@ let s_p = v(xdut.xcore.s_p)
 let t_p = v(xdut.xcore.t_p)
 write loop_held.raw s_p t_p
 
-* gate held through the benches' hold, the held reference of ccnf and noise
+* level node held through the benches' hold, the held reference of ccnf, noise and closein
 alterparam rhold = 1e12
 alterparam held = 1
 reset
@@ -74,14 +76,5 @@ ac dec 20 1k 10g
 let s_p = v(xdut.xcore.s_p)
 let t_p = v(xdut.xcore.t_p)
 write loop_hold.raw s_p t_p
-
-* the same hold through 400 ohm, the held reference of the oscillating benches
-alterparam hold_r = 400
-reset
-op
-ac dec 20 1k 10g
-let s_p = v(xdut.xcore.s_p)
-let t_p = v(xdut.xcore.t_p)
-write loop_damped.raw s_p t_p
 .endc
 .end

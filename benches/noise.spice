@@ -26,10 +26,10 @@ xcoil coil_p coil_n vdd tetlo_coil
 rshunt_p tank_p vdd {rshunt} noisy=0
 rshunt_n tank_n vdd {rshunt} noisy=0
 
-* bench-only gate holds, open in the ccnf runs
-xhold_p xdut.xcore.g_p hold_p tetlo_hold
+* bench-only holds of the level nodes gl, open in the ccnf runs
+xhold_p xdut.xcore.gl_p hold_p tetlo_hold
 vhold_p hold_p 0 {vhold_p}
-xhold_n xdut.xcore.g_n hold_n tetlo_hold
+xhold_n xdut.xcore.gl_n hold_n tetlo_hold
 vhold_n hold_n 0 {vhold_n}
 
 * input for .noise, which needs an ac source
@@ -68,13 +68,13 @@ foreach held 0 1
     quit 1
   end
   if $held = 0
-    let vg = v(xdut.xcore.g_p)
+    let vg = v(xdut.xcore.gl_p)
     set vgp = $&vg
-    let vg = v(xdut.xcore.g_n)
+    let vg = v(xdut.xcore.gl_n)
     set vgn = $&vg
     set rawfile = "noise_ccnf.raw"
   else
-    let moved = abs(v(xdut.xcore.g_p) - $vgp) + abs(v(xdut.xcore.g_n) - $vgn)
+    let moved = abs(v(xdut.xcore.gl_p) - $vgp) + abs(v(xdut.xcore.gl_n) - $vgn)
     if moved < 1m
       echo "hold ok"
     else

@@ -161,3 +161,41 @@ loop that is not stable enough to use, and -1.8 dB at ff_hot on the present core
 The present core (M1 160 um, Cx 0.73 pF, M3 200/0.5 um) reads 2.0, 3.0 and 1.0 dB at tt,
 ss_cold and ff_hot in the whole sign-off run on commit 40129ce. The rise over the first cut
 is what the narrower M1's larger flicker noise would give, which no separate run checked.
+
+varactor_bias_share
+-------------------
+
+The project's row holds the varactor-gate bias's share of the 10 kHz sensitivity estimate at
+least 6 dB below the share of the core's own sources (M1, M3, the gate load, Rd, Rr, Rt),
+with the loop free, at both bands and vtune 0.9 V. The bias resistor's thermal noise moves
+each varactor as vtune does, so with R the bias's Thevenin resistance at the gate and K the
+tuning gain, L(df) = K^2 2kTR / (2 df^2) for the two halves together. Nothing but R can lower
+it at a given tuning gain. The resistor also loads the tank through the coupling capacitor,
+with up to 0.75 of the tank swing across it, so a lower R costs tank Q, amplitude and 1 MHz
+phase noise, and a divider at the same tap draws about 0.2 vdd/R per side.
+
+With the slow loop the core's share fell by about 12 dB and the first bias, 3.9 kohm, gave
+three quarters of the 10 kHz sum. The attempts below lower R at the same tap. Attempts 2 and
+3 ran on scratch copies of the schematic (``signoff sim ... --schematic``) with the hold
+through 400 ohm, which the CCNF figures do not use. Attempt 1 is given on both views.
+
+=======  =========================  ===================  ==========  =======  ==========
+Attempt  Gate bias (res_high_po)    Row, band 0 / 1      1 MHz (tt)  Swing    Supply
+=======  =========================  ===================  ==========  =======  ==========
+1        3.9 kohm, 0.35 x 5/12.5    -5.7 / -4.9 dB       -114.36     0.615 V  7.07 mA
+1, ext.  same, extracted            -4.5 / -3.5 dB       -115.24     0.591 V  7.06 mA
+2        1.95 kohm, 0.35 x 2.5/6.25 -1.2 / -0.1 dB       -114.08     0.609 V  7.22 mA
+3        0.98 kohm, 0.35 x 1.25/3.1 +4.8 / +6.4 dB       -113.70     0.591 V  7.45 mA
+4, ext.  0.43 kohm, 1.41 x 2.5/6.3  +9.7 / +11.4 dB      -113.65     0.523 V  8.22 mA
+=======  =========================  ===================  ==========  =======  ==========
+
+Figures at tt: the row from the closein bench, the 1 MHz Leeson estimate in dBc/Hz from the
+noise bench, the smallest swing and the largest supply current from the osc bench. The
+negative-resistance ratio fell from 3.32 to 2.87 at tt between attempts 1 and 4 on the
+extracted core. Attempt 4 is the present design. It meets the row at tt and ss_cold and
+misses it at ff_hot, where the varactor's C-V step lies nearer vtune 0.9 V and the bias
+shifts the frequency by 66 kHz/uA against about 2.8 kHz/uA at ss_cold (band 0). Meeting it
+there would take R near 70 ohm, about 5 mA a side in the divider and a large part of the
+tank's loss, so the row stays pending with its best figure, -2.1 dB at ff_hot band 0. A
+bias with little resistance at low frequency and much at the carrier would need an
+inductor, which the kit does not model on chip.

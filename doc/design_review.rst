@@ -4,14 +4,20 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and
 the plan. Their findings R1 to R11, S1 and S2 from a second reading of the plan, and R12 to
 R17 from the review of the first cut are kept below with the fix taken, the test or run
-that covers each, and its present result. Present results are from the drawn core,
+that covers each, and its result. R18 to R25 come from the review of the drawn core, and
+R26 to R30 from the review of the slow-loop change, worked from the specification and the
+plan before the loop was re-designed. That review's own record was lost with the machine
+that held it, so R26 to R30 are restated from the notes of the work that followed it.
+
+Results of R1 to R11, S1, S2 and R14 to R17 are from the drawn core before the slow loop,
 extracted with its parallel fingers merged, in the whole sign-off run
-``signoff run signoff/tetlo.toml`` on commit 40129ce (run ``R-full`` below), unless the entry names another run. ``R-cross`` is the crossing run
-of ``doc/crossings.rst`` on the same commit. ``R-model`` is the whole sign-off run on commit
-f1d5986, which adds the model bench and the fault coupling_width; R10 names it. The CI run on a clean clone of the next commit,
-7713401, which changes no netlist, bench or measurement, printed the same figures where they
-were compared (osc at tt, tune at ss_cold, ccnf at ff_hot, noise at tt, loop at ss_cold and
-the core row at every corner).
+``signoff run signoff/tetlo.toml`` on commit 40129ce (run ``R-full`` below), unless the
+entry names another run, and they were not read again on the present core. ``R-cross`` is
+the crossing run of ``doc/crossings.rst`` on the same commit. ``R-model`` is the whole
+sign-off run on commit f1d5986, which adds the model bench and the fault coupling_width; R10
+names it. Results of R12, R13 and R18 to R30 are from the present core in the CI run
+``R-ci``, named in the README, and from the one-bench runs that doc/attempts.rst and
+doc/phase_noise.rst name.
 
 .. list-table::
    :header-rows: 1
@@ -168,19 +174,22 @@ the core row at every corner).
        order analysis in doc/attempts.rst. The bench prints the shifts of the tank
        amplitude and of the s, g and Rr-drop levels.
      - ccnf at every corner and over ten mismatch samples; attempts 2 and 3 on scratch copies.
-     - +7.5 dB at tt, -3.1 dB at ss_cold, +0.3 dB at ff_hot, and +6.9 to +7.8 dB over the ten
-       samples at tt (R-full). The row is unmet and pending; the mismatch row is met.
+     - Before the slow loop +7.5 dB at tt, -3.1 dB at ss_cold, +0.3 dB at ff_hot and +6.9 to
+       +7.8 dB over the ten samples (R-full, old hold). On the present core with the clean
+       hold -14.7 dB at tt, -10.3 dB at ff_hot and no figure at ss_cold, and -12.4 to -16.8
+       dB over nine samples with no figure for the tenth (R-ci). Both rows are unmet and
+       pending; the main row is out of reach in the lock.
    * - R13
      - CCNF exchanges M1's flicker noise for M3's, so the low-frequency current noise into the
        tank is no lower with the loop than held.
      - critical
      - The project's row ccnf_noise (at least 6 dB at 10 kHz). M3 at 4 to 16 times M1's gate
-       area reached +4.0 to +5.5 dB at ff_hot but lost the loop's phase margin (46 deg
-       down to 15 deg), so M3 stays at 200/0.5 um.
-     - noise at every corner with the gates free and held through the choke; loop at every
-       corner.
-     - ccnf_noise 2.0, 3.0 and 1.0 dB at tt, ss_cold and ff_hot (R-full). Unmet and pending,
-       with its attempts recorded.
+       area reached +4.0 to +5.5 dB at ff_hot but lost the fast loop's phase margin (46 deg
+       down to 15 deg). The slow loop of R21 takes M3 to 300/2 um with margin to spare.
+     - noise at every corner with the gates free and held through the bench hold; loop at
+       every corner.
+     - ccnf_noise 2.0, 3.0 and 1.0 dB at tt, ss_cold and ff_hot before the slow loop (R-full);
+       9.96, 8.80 and 10.06 dB on the present core (R-ci), met. See R21.
    * - R14
      - Id1 spreads over the crossings: the ratio falls to 2.34 at ff, 85 C, 1.7 V with high R
        while M1's drain-gate voltage reaches 2.21 V at ff, -20 C, 1.9 V with low R.
@@ -221,3 +230,130 @@ the core row at every corner).
      - The plan allows 10 uA, held by the project's row idd_off.
      - osc prints the supply current beyond the reference before en rises, at every corner.
      - 0.49 uA at tt and 5.14 uA at ff_hot (R-full); at most 3.4 uA at the crossings (R-cross).
+   * - R18
+     - The noise bench took as flicker corner the highest frequency where the low-frequency
+       current density exceeds twice the near-carrier density. With CCNF a white plateau
+       from 1 to 40 MHz set it (about 3 MHz against 1.2 MHz held at tt), so the Leeson
+       estimate charged the loop for white noise as if it were flicker.
+     - critical
+     - The density below 1 MHz is fitted as a power law plus a white floor. The corner is
+       where the power-law part meets the carrier density, and the floor multiplies the
+       noise factor by 1 + S_white/S_carrier. The old definition's figures beside the new
+       ones on the same run are in doc/failures.rst.
+     - Noise tests: a synthetic density reads its corner back, a plateau or a peak above
+       1 MHz leaves the corner and raises the factor, and a density without a 1/f part or
+       with too few points fails. Noise bench at every corner.
+     - At tt the corner is 97 kHz with CCNF and 1726 kHz held, the white factor 2.83 and
+       1.50 dB, and the 10 kHz estimate -63.7 against -53.0 dBc/Hz (R-ci).
+   * - R19
+     - ``.noise`` at the operating point sees no frequency modulation. The varactor-gate
+       bias moves each varactor as vtune does, and no figure showed it.
+     - major
+     - The closein bench estimates close-in phase noise by frequency sensitivity, source by
+       source, with CCNF and held (doc/phase_noise.rst). Its project row
+       varactor_bias_share holds the bias 6 dB below the core's sources at vtune 0.9 V. The
+       bias was lowered from 3.9 to 0.43 kohm in three recorded attempts.
+     - closein at every corner, both bands, vtune 0.9 V; ``make closein-peak`` at the peak
+       VCO gain (tt, vtune 0.7 V) outside CI.
+     - The bias lies +9.7 dB below the core at tt and +36.7 dB at ss_cold, and -2.1 dB at
+       ff_hot (band 0), where the row is unmet and pending (R-ci). At the peak gain it lies
+       -2.0 dB (band 0) and -1.1 dB (band 1) below, at -82.4 dBc/Hz at 10 kHz in all.
+   * - R20
+     - The held reference held each gate through the choke and 400 ohm, and the loop's gain
+       follows the gate node's impedance, so the held core kept a loop gain near 0.6 and
+       every held-over-CCNF figure read low.
+     - major
+     - The hold (benches/hold.spice) is 1 uH with 1 kohm across it, closed through 1 mohm on
+       the level node ``gl``. The ccnf, noise and closein benches share it. The loop bench
+       prints the largest held loop gain from 1 kHz to 1 MHz over the free one (row
+       ccnf_hold, at most 1%).
+     - loop at every corner; the loop tests with a hold of known gain.
+     - 0.066% at tt, 0.038% at ss_cold and 0.102% at ff_hot (R-ci).
+   * - R21
+     - The loop crossed over near 140 MHz, a long M3 in weak inversion added its channel's
+       delay there, and the attempts at ccnf_noise lost the margin.
+     - critical
+     - The slow loop: M3's drain and the gate load on a node ``gl`` of their own with a 50/20
+       um MOS capacitor, Rd of about 0.6 kohm to the RF gate, M3 300/2 um. The amplitude was
+       re-balanced with Cf 1.17 pF, C2 5/5 um and Rr 305 ohm (doc/failures.rst).
+     - loop, noise, closein and osc at every corner; osc, tune and negres at the crossings.
+     - Phase margin 74.7, 83.7 and 72.2 deg, crossover 16 MHz at tt; ccnf_noise 9.96, 8.80
+       and 10.06 dB; ccnf_closein at least 15.1, 14.0 and 11.9 dB at tt, ss_cold and ff_hot
+       (R-ci).
+   * - R22
+     - Band selection by the count nearest the target at a fixed mid vtune picks the wrong
+       band near the overlap.
+     - critical
+     - Belongs to the band-select calibration, which is not built.
+     - None yet.
+     - Open with the calibration.
+   * - R23
+     - The per-generator figures of ``.noise`` are output-referred and credit CCNF with gain
+       that does not exist when used as source densities.
+     - major
+     - Each density is the source's own: 4kT/R for a resistor, the device alone at its
+       operating point for a MOSFET.
+     - closein tests: known sensitivities and densities give the known sum, a missing
+       density fails, the density of a device alone is read from its record.
+     - The closein tests pass in make test (R-ci). The sources of each corner are tabled in
+       doc/phase_noise.rst.
+   * - R24
+     - A drain-to-source current does not act like M1's flicker noise: it flows while M1 is
+       off.
+     - major
+     - M1 and M3 are stepped by a threshold shift (delvto on every finger, found by its
+       nets) and weighted by S_id/gm^2. The drain-to-source form is printed only.
+     - closein at every corner; closein tests for finding the fingers in flat and
+       hierarchical netlists.
+     - At tt, band 0, the threshold form reads M1 held over CCNF at 19.5 dB against 3.1 dB
+       for the drain-to-source form (the slow-loop core with the first varactor bias).
+   * - R25
+     - The white plateau modulates the oscillator at 1 MHz as flicker does, and a corner from
+       the 1/f part alone drops that term.
+     - minor
+     - The fitted white floor stays in the noise factor, and the 1 MHz estimate is printed
+       with and without it.
+     - Noise tests and bench.
+     - At tt -113.65 dBc/Hz with the floor and -116.48 without (R-ci).
+   * - R26
+     - A hold that is clean only at 10 kHz can still leave loop gain at other close-in
+       offsets.
+     - major
+     - Row ccnf_hold takes the largest ratio over 1 kHz to 1 MHz, and the bench fails if its
+       sweep does not cover that span.
+     - loop tests (a sweep short of the span fails).
+     - See R20.
+   * - R27
+     - With M3's RF current off the gate the amplitude rises, and M1's oxide at the cold
+       1.9 V crossings passes 1.98 V.
+     - critical
+     - Cf, C2 and Rr re-sized with M3 and Rd (R21). Row m1_drain_gate.
+     - osc at every corner and at the crossings.
+     - At most 1.65 V over the corners (R-ci) and 1.83 V at ff_cold_1v9 (doc/crossings.rst).
+   * - R28
+     - The phase margin is read at the operating point, while the loop works on a core that
+       oscillates.
+     - major
+     - No separate bench. Every step of the ccnf and closein transients must settle within
+       its segment, or the run fails with the segment named.
+     - ccnf and closein at every corner.
+     - Every closein step settled at the three corners (R-ci). No margin is read under
+       oscillation.
+   * - R29
+     - The recorded attempts at ccnf_noise used the old hold, so their figures are biased low
+       by the held core's own loop gain.
+     - minor
+     - The attempts stay as recorded, with their hold named. The present figures use the
+       clean hold.
+     - doc/attempts.rst.
+     - ccnf_noise is met at every corner on the present core (R21).
+   * - R30
+     - A stiff hold on the RF gate left the oscillating core without amplitude control, and
+       its transients ran away.
+     - major
+     - The hold acts on ``gl``, behind Rd and the MOS capacitor, through 1 mohm in every
+       bench.
+     - ccnf and closein at every corner.
+     - The closein transients settle at every corner (R-ci). The ccnf bench gives no figure
+       at ss_cold because the held shift falls under eight times its resolution, not
+       because the transient runs away.

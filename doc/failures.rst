@@ -319,3 +319,31 @@ Slow-loop layout
   script stops on an M1 or M3 finger wider than 29 um.
 - The new devices moved the Cx lines, so the planted fault's patch applied only with an
   offset. It was regenerated at the new lines with the same slip.
+
+First slow-loop sizes
+---------------------
+
+The slow loop was first drawn at the sizes that the review's schematic copy used (M3 400/2 um,
+a 50/20 um MOS capacitor, Rd 3.9 kohm, with the old Cf 1.37 pF, C2 0.72 pF and Rr 271 ohm).
+M3's gate then loaded ``s`` with about 5 pF on top of C2, and without M3's RF current at the
+gate the amplitude rose. The band top fell short at ss_cold and M1's drain-gate peak reached
+2.14 V at ff_hot. M3 was cut to 300/2 um, C2 to 5/5 um (M3's gate now does its work), Cf to
+1.17 pF, Rd to about 0.6 kohm, and Rr raised to 305 ohm. The runs of that search were lost
+with the machine that made them, so the figures of the present core in these documents all
+come from later runs.
+
+Bench records too short for the slow loop
+-----------------------------------------
+
+The slow loop settles the amplitude over tens of nanoseconds, where the fast one took a few.
+On the extracted core at tt (``signoff sim signoff/tetlo.toml closein --corner tt`` and
+``model --corner tt``):
+
+- The closein bench stopped in band 1 with the gates held because the M1 drain-to-source
+  step moved 238 Hz between its last two windows against 98 Hz allowed. That segment is now
+  120 ns long.
+- The model bench stopped because its start-up record (80 ns) ended with the amplitude still
+  moving 1.49% between the last two windows against 0.5%. The record is now 160 ns long,
+  since start-up takes up to 101 ns at ss_cold. At ss_cold its 60 ns block runs then ended
+  with the amplitude moving 0.55% (``model --corner ss_cold``), so the block, supply,
+  temperature and whole-circuit runs are now 100 ns long.

@@ -2,18 +2,18 @@
 
 # device sizes (um), as in the netlist
 set m1_w 160;  set m1_l 0.15; set m1_nf 16
-set m3_w 400;  set m3_l 2;    set m3_nf 20
+set m3_w 300;  set m3_l 2;    set m3_nf 16
 set cl_w 50;   set cl_l 20;   set cl_nf 1
-set rr_w 10;   set rr_l 56
+set rr_w 10;   set rr_l 63
 set rt_w 20;   set rt_l 5.2
-set cf 26;     set c2 18.8;   set cx 19
+set cf 24;     set c2 5;      set cx 19
 set rg_l 34;   set rg_width 1p41
-set rd_l 17;   set rd_width 1p41
+set rd_l 2.7;  set rd_width 1p41
 set var_w 416; set var_l 0.5; set var_nf 104; set var_parts 4
 set couple 25.6; set bank 13.6;   set trim 0
 set switch_w 120; set switch_l 0.15; set switch_nf 24
 set inv_up_w 4; set inv_down_w 0.5; set inv_l 0.15
-set gate_top_l 5; set gate_bottom_l 12.5; set plate_l 75
+set gate_top_l 2.5; set gate_bottom_l 6.3; set gate_width 1p41; set plate_l 75
 
 set root [pwd]
 set out [file join $root build layout]
@@ -612,9 +612,9 @@ set t1 [expr {$y_gate + 2.0}]
 # that the long metal1 down to the lines is on a supply and not on the varactor gate or plate
 set res_cells {}
 foreach {name device l low high} [list \
-        gate_bottom 0p35 $gate_bottom_l vss var \
+        gate_bottom $gate_width $gate_bottom_l vss var \
         plate_bottom 0p35 $plate_l vss plate \
-        gate_top 0p35 $gate_top_l vdd_en var \
+        gate_top $gate_width $gate_top_l vdd_en var \
         plate_top 0p35 $plate_l band_b plate \
         rg $rg_width $rg_l gl vdd_en] {
     lappend res_cells $name [generate res_high_po_$device l $l guard 0] $low $high

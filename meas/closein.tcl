@@ -9,7 +9,7 @@ source [file join [file dirname [info script]] closein_analysis.tcl]
 set sources {
     m1 {threshold 5e-3 80e-9}
     m3 {threshold 5e-3 80e-9}
-    m1_ds {current 5e-3 80e-9 {source tank}}
+    m1_ds {current 5e-3 120e-9 {source tank}}
     gate_load {current 5e-3 80e-9 {load vdd_en}}
     rd {current 5e-3 80e-9 {load gate}}
     rr {current 5e-3 80e-9 {source t}}
@@ -408,14 +408,7 @@ proc main {} {
             / [dict get $results ccnf shifts $name floored])}]
     }
     meas::print ccnf_closein_db [expr {[dict get $sum(held,10khz) dbchz] - [dict get $sum(ccnf,10khz) dbchz]}]
-    set shares [dict get $sum(ccnf,10khz) shares]
-    set core 0.0
-    foreach name $core_sources {
-        if {[dict exists $shares $name]} {
-            set core [expr {$core + [dict get $shares $name]}]
-        }
-    }
-    meas::print varactor_below_core_db [expr {10.0 * log10($core / [dict get $shares var_bias])}]
+    meas::print varactor_below_core_db [closein::below [dict get $sum(ccnf,10khz) shares] $core_sources var_bias]
 }
 
 if {[catch main message]} {

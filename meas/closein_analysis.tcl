@@ -479,6 +479,25 @@ proc closein::sum {terms offset} {
         shares [dict map {name part} $parts {expr {$part / $total}}]
 }
 
+# how far one source's share lies below a group's, in dB
+proc closein::below {shares group name} {
+    if {![dict exists $shares $name]} {
+        error "no share of $name"
+    }
+    set total 0.0
+    foreach member $group {
+        if {![dict exists $shares $member]} {
+            error "no share of $member"
+        }
+        set total [expr {$total + [dict get $shares $member]}]
+    }
+    set share [dict get $shares $name]
+    if {$total <= 0 || $share <= 0} {
+        error "a zero share: $name [format %g $share] against [format %g $total]"
+    }
+    expr {10.0 * log10($total / $share)}
+}
+
 # records
 
 # squared density of a .noise record at 10 and 100 kHz: inoise_spectrum of a device alone is

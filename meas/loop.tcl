@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] raw.tcl]
 source [file join [file dirname [info script]] loop_analysis.tcl]
 
 meas::run loop {
-    set modes {free held hold damped}
+    set modes {free held hold}
     foreach mode $modes {
         set data [raw::load [meas::path loop_$mode.raw]]
         set freqs($mode) [raw::vector $data frequency]
@@ -27,5 +27,5 @@ meas::run loop {
     meas::print crossover_mhz [expr {1e-6 * [dict get $loop crossover]}]
     meas::print pm_deg [dict get $loop margin]
     meas::print hold_gain_pct [loop::hold_gain $freqs(free) $h(free) $h(held) $h(hold)]
-    meas::print hold_damped_gain_pct [loop::hold_gain $freqs(free) $h(free) $h(held) $h(damped)]
+    meas::print hold_gain_max_pct [loop::hold_gain_max $freqs(free) $h(free) $h(held) $h(hold)]
 }

@@ -49,9 +49,9 @@ proc loop::analyse {freqs free held} {
     dict create dc [expr {20.0 * log10([lindex $mags 0])}] crossover $crossover margin [expr {180.0 + $phase}]
 }
 
-# held loop gain through the bench hold over the free loop gain, in percent, at the sweep point
-# nearest to f, which must lie within 2% of it; ideal is the response with the gate tied
-proc loop::hold_gain {freqs free ideal hold {f 1e4}} {
+# held loop gain through the bench hold over the free loop gain, in percent, at every sweep
+# point; ideal is the response with the gate tied
+proc loop::hold_ratios {freqs free ideal hold} {
     set count [llength $freqs]
     foreach name {free ideal hold} {
         if {[llength [set $name]] != 2} {
@@ -69,6 +69,24 @@ proc loop::hold_gain {freqs free ideal hold {f 1e4}} {
         }
     }
 
+    set ratios {}
+    for {set k 0} {$k < $count} {incr k} {
+        set reference [list [lindex $ideal 0 $k] [lindex $ideal 1 $k]]
+        foreach name {free hold} {
+            lassign [wave::cdiv $reference [list [lindex [set $name] 0 $k] [lindex [set $name] 1 $k]]] re im
+            set gain($name) [expr {hypot($re - 1.0, $im)}]
+        }
+        if {$gain(free) == 0} {
+            error [format "free loop gain is zero at %g Hz" [lindex $freqs $k]]
+        }
+        lappend ratios [expr {100.0 * $gain(hold) / $gain(free)}]
+    }
+    return $ratios
+}
+
+# the ratio at the sweep point nearest to f, which must lie within 2% of it
+proc loop::hold_gain {freqs free ideal hold {f 1e4}} {
+    set ratios [loop::hold_ratios $freqs $free $ideal $hold]
     set best {}
     set k 0
     foreach point $freqs {
@@ -83,15 +101,24 @@ proc loop::hold_gain {freqs free ideal hold {f 1e4}} {
     if {$best eq {} || [lindex $best 1] > log(1.02)} {
         error [format "no sweep point within 2%% of %g Hz" $f]
     }
-    set k [lindex $best 0]
+    lindex $ratios [lindex $best 0]
+}
 
-    set reference [list [lindex $ideal 0 $k] [lindex $ideal 1 $k]]
-    foreach name {free hold} {
-        lassign [wave::cdiv $reference [list [lindex [set $name] 0 $k] [lindex [set $name] 1 $k]]] re im
-        set gain($name) [expr {hypot($re - 1.0, $im)}]
+# the largest ratio from fmin to fmax; the sweep must reach both ends within 2%
+proc loop::hold_gain_max {freqs free ideal hold {fmin 1e3} {fmax 1e6}} {
+    set ratios [loop::hold_ratios $freqs $free $ideal $hold]
+    set low [tcl::mathfunc::min {*}$freqs]
+    set high [tcl::mathfunc::max {*}$freqs]
+    if {$low > 1.02 * $fmin || $high < $fmax / 1.02} {
+        error [format "the sweep from %g to %g Hz does not reach %g to %g Hz" $low $high $fmin $fmax]
     }
-    if {$gain(free) == 0} {
-        error [format "free loop gain is zero at %g Hz" [lindex $freqs $k]]
+    set worst {}
+    foreach point $freqs ratio $ratios {
+        if {$point >= $fmin / 1.02 && $point <= 1.02 * $fmax} {
+            if {$worst eq {} || $ratio > $worst} {
+                set worst $ratio
+            }
+        }
     }
-    expr {100.0 * $gain(hold) / $gain(free)}
+    return $worst
 }

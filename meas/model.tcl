@@ -31,7 +31,7 @@ proc main {} {
     set vtunes [dict values $ends]
 
     # capacitance and amplitude tables
-    simulate block block {} $bands $points [transient 60n i(vdd) 1m] {v(tank_p) v(tank_n)}
+    simulate block block {} $bands $points [transient 100n i(vdd) 1m] {v(tank_p) v(tank_n)}
     foreach band $bands {
         foreach vtune $points {
             set block($band,$vtune) [model::block [record block $band $vtune]]
@@ -42,17 +42,17 @@ proc main {} {
     set vdd_step [model::step $vdd 0.1 1.9]
     set temp_step [model::step $temp 20 85]
     simulate supply block [dict create params [format ".param vdd=%.4g" [expr {$vdd + $vdd_step}]]] \
-        $bands $vtunes [transient 60n i(vdd) 1m] {v(tank_p) v(tank_n)}
+        $bands $vtunes [transient 100n i(vdd) 1m] {v(tank_p) v(tank_n)}
     set warm [model::retemp $header [file join $dir header_temp.spice] [format %.4g [expr {$temp + $temp_step}]]]
     simulate temperature block [dict create header $warm] \
-        $bands $vtunes [transient 60n i(vdd) 1m] {v(tank_p) v(tank_n)}
+        $bands $vtunes [transient 100n i(vdd) 1m] {v(tank_p) v(tank_n)}
 
     # start-up, core admittance and whole circuit at the band ends
-    simulate startup startup {} $bands $vtunes [transient 80n i(vdd) 1m] {v(vdd_en) v(tank_p) v(tank_n)}
+    simulate startup startup {} $bands $vtunes [transient 160n i(vdd) 1m] {v(vdd_en) v(tank_p) v(tank_n)}
     set admittance [join [list op [model::live i(vtp) 1m] "ac lin 401 1g 5g" \
         "let ydiff = (i(vtn) - i(vtp)) / 2" "settype notype ydiff"] \n]
     simulate ac ac {} $bands $vtunes $admittance ydiff
-    simulate circuit circuit {} $bands $vtunes [transient 60n i(vref) 100u] {v(tank_p) v(tank_n)}
+    simulate circuit circuit {} $bands $vtunes [transient 100n i(vref) 100u] {v(tank_p) v(tank_n)}
 
     set params [dict create corner $corner inductance $model::inductance resistance $model::resistance \
         vdd0 $vdd temp0 $temp vtune $points]

@@ -14,10 +14,13 @@ xcouple_n var_n tank_n sky130_fd_pr__cap_mim_m3_1 w=25.6 l=25.6 $ as xcouple_p
 * varactor gate bias
 * The tap sits below the c-v centre to keep the gate within 1.98 V of vss at vtune 1.6 V,
 * where the depleted varactor leaves about 0.75 of the tank swing on the gate.
-xgate_top_p vdd_en var_p vss sky130_fd_pr__res_high_po_0p35 l=5 $ 0.7 tap of vdd_en
-xgate_bottom_p var_p vss vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ 3.9 k at the gate, settles in about 10 ns
-xgate_top_n vdd_en var_n vss sky130_fd_pr__res_high_po_0p35 l=5 $ as xgate_top_p
-xgate_bottom_n var_n vss vss sky130_fd_pr__res_high_po_0p35 l=12.5 $ as xgate_bottom_p
+* About 0.43 kohm at the gate. Its thermal noise moves the varactor as vtune does, and with
+* the loop closed the first 3.9 kohm gave most of the 10 kHz phase noise. Lower still costs
+* supply current (about 0.85 mA a side now) and tank q.
+xgate_top_p vdd_en var_p vss sky130_fd_pr__res_high_po_1p41 l=2.5 $ 0.7 tap of vdd_en
+xgate_bottom_p var_p vss vss sky130_fd_pr__res_high_po_1p41 l=6.3
+xgate_top_n vdd_en var_n vss sky130_fd_pr__res_high_po_1p41 l=2.5
+xgate_bottom_n var_n vss vss sky130_fd_pr__res_high_po_1p41 l=6.3
 
 * switched bank
 xbank_p plate_p tank_p sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ 0.38 pF for a 0.32 pF step

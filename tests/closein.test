@@ -184,6 +184,16 @@ test closein-4.2 {a source without a density fails} -body {
     closein::sum {m1 {5e6 2 {}}} 1e4
 } -returnCodes error -result {m1 has no sensitivity or density}
 
+# share of one source below a group's, from the sum above: 10 log10((1e-9 + 4.225e-11) / 2.56e-8)
+test closein-4.3 {a source's share below the core's} -body {
+    set sum [closein::sum {m1 {5e6 2 4e-15} var {4e11 2 1.6e-23} rail {1.3e8 1 5e-19}} 1e4]
+    gen::near [closein::below [dict get $sum shares] {m1 rail} var] -13.9027 1e-3
+} -result ok
+
+test closein-4.4 {a core source missing from the sum fails} -body {
+    closein::below {m1 0.5 var 0.5} {m1 m3} var
+} -returnCodes error -result {no share of m3}
+
 # records
 
 proc record {path {drop {}}} {

@@ -97,6 +97,29 @@ test loop-2.6 {hold gain with the imaginary part missing fails} -body {
     holdgain $freqs $responses
 } -returnCodes error -result {hold response is not a real and an imaginary part}
 
+# the largest held loop gain from 1 kHz to 1 MHz; the generated ratio is 100 share f / 10 kHz %,
+# so 40% at 1 MHz for a share of 0.004
+
+proc holdmax {freqs responses args} {
+    loop::hold_gain_max $freqs [dict get $responses free] [dict get $responses ideal] \
+        [dict get $responses hold] {*}$args
+}
+
+test loop-2.7 {largest hold gain from 1 kHz to 1 MHz against the known ratio} -body {
+    set freqs [gen::sweep 1e3 1e10]
+    gen::near [holdmax $freqs [gen::holdresponses $freqs 100.0 1e6 1e8 0.004]] 40.0 1e-9
+} -result ok
+
+test loop-2.8 {largest hold gain over a narrower band reads its top} -body {
+    set freqs [gen::sweep 1e3 1e10]
+    gen::near [holdmax $freqs [gen::holdresponses $freqs 100.0 1e6 1e8 0.004] 1e3 1e5] 4.0 1e-9
+} -result ok
+
+test loop-2.9 {largest hold gain on a sweep that starts above 1 kHz fails} -body {
+    set freqs [gen::sweep 2e3 2e9]
+    holdmax $freqs [gen::holdresponses $freqs 100.0 1e6 1e8 0.004]
+} -returnCodes error -result {the sweep from 2000 to 2e+09 Hz does not reach 1000 to 1e+06 Hz}
+
 # the bench with its four files
 
 test loop-3.1 {loop prints the hold gain beside its own figures} -body {
@@ -105,7 +128,7 @@ test loop-3.1 {loop prints the hold gain beside its own figures} -body {
     set run [gen::bench loop $dir]
     file delete -force $dir
     gen::all [gen::near [dict get $run status] 0 0] [gen::figure $run hold_gain_pct 0.4 1e-6] \
-        [gen::figure $run pm_deg 45.81 1.0] [gen::figure $run crossover_mhz 100.0 1.0] \
+        [gen::figure $run hold_gain_max_pct 40.0 1e-6] [gen::figure $run pm_deg 45.81 1.0] [gen::figure $run crossover_mhz 100.0 1.0] \
         [gen::figure $run t_dc_db 40.0 0.01]
 } -result ok
 
@@ -141,13 +164,5 @@ test loop-3.4 {loop without the hold file fails} -body {
     list [dict get $run status] [dict exists $run figures hold_gain_pct] \
         [string match "loop: *loop_hold.raw*" [dict get $run err]]
 } -result {1 0 1}
-
-test loop-3.5 {loop prints the damped hold's gain beside the stiff one} -body {
-    set dir [gen::tempdir]
-    gen::loophold $dir 100.0 [expr {1e8 / sqrt(4999)}] 1e8 0.004 1e3 1e10 0.3
-    set run [gen::bench loop $dir]
-    file delete -force $dir
-    gen::all [gen::figure $run hold_gain_pct 0.4 1e-6] [gen::figure $run hold_damped_gain_pct 30.0 1e-6]
-} -result ok
 
 cleanupTests

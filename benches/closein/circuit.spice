@@ -6,7 +6,7 @@ tetlo closein: settled whole circuit, each low-frequency noise source stepped in
 .include benches/load.spice
 .include benches/hold.spice
 @cards@
-.param held=0 hold_r=400 level_p=0 level_n=0
+.param held=0 hold_r=1m level_p=0 level_n=0
 
 .include benches/pins.spice
 ven en 0 {vdd}

@@ -20,14 +20,12 @@ proc gen::holdresponses {freqs t0 p1 p2 share} {
     dict create free $h(free) ideal $h(ideal) hold $h(hold)
 }
 
-# the four files of the loop bench, each with the tail at 0.1 + 0.05j under s; the damped
-# hold's loop gain is damped times the free one at 10 kHz
-proc gen::loophold {dir t0 p1 p2 share {fmin 1e3} {fmax 1e10} {damped 0.05}} {
+# the three files of the loop bench, each with the tail at 0.1 + 0.05j under s
+proc gen::loophold {dir t0 p1 p2 share {fmin 1e3} {fmax 1e10}} {
     set freqs [gen::sweep $fmin $fmax]
     set responses [gen::holdresponses $freqs $t0 $p1 $p2 $share]
-    dict set responses damped [dict get [gen::holdresponses $freqs $t0 $p1 $p2 $damped] hold]
     set tail [list [lrepeat [llength $freqs] 0.1] [lrepeat [llength $freqs] 0.05]]
-    foreach mode {free held hold damped} key {free ideal hold damped} {
+    foreach mode {free held hold} key {free ideal hold} {
         lassign [dict get $responses $key] re im
         set s [list [lmap x $re {expr {$x + 0.1}}] [lmap x $im {expr {$x + 0.05}}]]
         gen::raw [file join $dir loop_$mode.raw] {AC Analysis} {frequency v(s_p) v(t_p)} \
