@@ -122,10 +122,42 @@ ss_cold     12108         -17223        629         -3.1 dB
 ff_hot      11211         -10876        104         +0.3 dB
 ==========  ============  ============  ==========  ===========
 
-Over the ten mismatch samples at tt it reads +6.9 to +7.8 dB, so the mismatch row is met.
+Over the ten mismatch samples at tt it reads +6.9 to +7.8 dB, so the mismatch row was met.
 The row itself is met at tt only, because the held shift happens to be large there. The
 CCNF shift is again -9 to -17 kHz/uA. The row stays pending, printed as unmet, with its
-best worst-corner figure -3.1 dB (present core, ss_cold).
+best worst-corner figure -3.1 dB (that core, ss_cold).
+
+Slow loop and clean hold
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow loop (see ccnf_noise, attempt 4) and the hold on ``gl`` through 1 mohm change the
+held reference. These are not attempts at this row, whose out_of_reach is in the lock, but
+its figures and those of the mismatch row are recorded with each change.
+
+=================================  ======================  ========================
+Core and hold                      Row at tt (ss_cold,     Mismatch row, ten
+                                   ff_hot)                 samples at tt
+=================================  ======================  ========================
+40129ce, old hold at the RF gate   +7.5 (-3.1, +0.3) dB    +6.9 to +7.8 dB
+Slow loop, first varactor bias,    +3.0 dB                 +2.1 to +3.6 dB
+400 ohm at gl
+Same, 100 ohm at gl                +8.3 dB                 not run
+Same, 1 mohm at gl                 +10.3 dB                not run
+Present core (0.43 kohm varactor   -16.2 dB at ss_cold     not run
+bias), 100 ohm at gl
+Present core, 1 mohm at gl         -14.7 (no figure,       -12.4 to -16.8 dB, no
+                                   -10.3) dB               figure for sample 2
+=================================  ======================  ========================
+
+Runs: the second and third lines are ``signoff sim signoff/tetlo.toml ccnf --corner tt`` on
+the extracted core and on scratch copies of it, the last the CI run on a clean clone of
+commit 7591bd2. The CCNF shift at ``s`` moved from -6.2 to -13.1 kHz/uA at tt when the
+varactor-gate bias was lowered, and the held shift from 20.4 to 2.4 kHz/uA. The held shift is
+a sum of amplitude and capacitance terms that pull against each other, and with no loop
+gain left in the held core it lies near zero at tt and under eight times its resolution at
+ss_cold (-3533 against 631 Hz/uA) and in mismatch sample 2 (1756 against 227 Hz/uA), where
+the bench gives no figure. The mismatch row is therefore unmet and pending, with these
+figures and the analysis above.
 
 ccnf_noise
 ----------
@@ -158,9 +190,22 @@ at ff_hot would take about 1700 um2 of M3 with at least 45 deg of margin, and no
 design was found. The row stays pending with its best figure, +5.5 dB at ff_hot with a
 loop that is not stable enough to use, and -1.8 dB at ff_hot on the present core.
 
-The present core (M1 160 um, Cx 0.73 pF, M3 200/0.5 um) reads 2.0, 3.0 and 1.0 dB at tt,
-ss_cold and ff_hot in the whole sign-off run on commit 40129ce. The rise over the first cut
-is what the narrower M1's larger flicker noise would give, which no separate run checked.
+The core of commit 40129ce (M1 160 um, Cx 0.73 pF, M3 200/0.5 um) read 2.0, 3.0 and 1.0 dB
+at tt, ss_cold and ff_hot in the whole sign-off run on that commit. The rise over the first
+cut is what the narrower M1's larger flicker noise would give, which no separate run
+checked. Every figure above was taken with the old hold at the RF gate, which left the held
+core a loop gain near 0.6, so they read low by the suppression of that residual loop.
+
+Attempt 4: the slow loop
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+M3's drain and the gate load moved to a level node ``gl`` of their own, with a 50/20 um MOS
+capacitor as the loop's dominant pole and Rd of about 0.6 kohm to the RF gate, so that a
+long M3 (300/2 um, 25 times M1's gate area) no longer sits inside a loop that crosses over
+near the carrier's sidebands. The amplitude was re-balanced with Cf 1.17 pF, C2 5/5 um and
+Rr 305 ohm. With the clean hold on ``gl`` the row reads 9.96, 8.80 and 10.06 dB at tt,
+ss_cold and ff_hot, with phase margins of 75.5, 83.7 and 72.2 deg, in the CI run on a clean
+clone of commit 7591bd2. The row is met and has left ``signoff/pending``.
 
 varactor_bias_share
 -------------------
@@ -179,15 +224,15 @@ three quarters of the 10 kHz sum. The attempts below lower R at the same tap. At
 3 ran on scratch copies of the schematic (``signoff sim ... --schematic``) with the hold
 through 400 ohm, which the CCNF figures do not use. Attempt 1 is given on both views.
 
-=======  =========================  ===================  ==========  =======  ==========
-Attempt  Gate bias (res_high_po)    Row, band 0 / 1      1 MHz (tt)  Swing    Supply
-=======  =========================  ===================  ==========  =======  ==========
-1        3.9 kohm, 0.35 x 5/12.5    -5.7 / -4.9 dB       -114.36     0.615 V  7.07 mA
-1, ext.  same, extracted            -4.5 / -3.5 dB       -115.24     0.591 V  7.06 mA
-2        1.95 kohm, 0.35 x 2.5/6.25 -1.2 / -0.1 dB       -114.08     0.609 V  7.22 mA
-3        0.98 kohm, 0.35 x 1.25/3.1 +4.8 / +6.4 dB       -113.70     0.591 V  7.45 mA
-4, ext.  0.43 kohm, 1.41 x 2.5/6.3  +9.7 / +11.4 dB      -113.65     0.523 V  8.22 mA
-=======  =========================  ===================  ==========  =======  ==========
+=======  ==========================  ===============  ==========  =======  =======
+Attempt  Gate bias (res_high_po)     Row, band 0 / 1  1 MHz (tt)  Swing    Supply
+=======  ==========================  ===============  ==========  =======  =======
+1        3.9 kohm, 0.35 x 5/12.5     -5.7 / -4.9 dB   -114.36     0.615 V  7.07 mA
+1, ext.  same, extracted             -4.5 / -3.5 dB   -115.24     0.591 V  7.06 mA
+2        1.95 kohm, 0.35 x 2.5/6.25  -1.2 / -0.1 dB   -114.08     0.609 V  7.22 mA
+3        0.98 kohm, 0.35 x 1.25/3.1  +4.8 / +6.4 dB   -113.70     0.591 V  7.45 mA
+4, ext.  0.43 kohm, 1.41 x 2.5/6.3   +9.7 / +11.4 dB  -113.65     0.523 V  8.22 mA
+=======  ==========================  ===============  ==========  =======  =======
 
 Figures at tt: the row from the closein bench, the 1 MHz Leeson estimate in dBc/Hz from the
 noise bench, the smallest swing and the largest supply current from the osc bench. The

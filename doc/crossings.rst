@@ -48,11 +48,36 @@ re-size (larger source-divider share and lower Rr, in the design review as R14).
 Present design
 --------------
 
-The crossing benches were run on commit 40129ce, as ``make crossings`` runs them but with
-at most three cores (the drawn core, extracted with its fingers
-merged, as in the sign-off). Every row of the sign-off configuration that applies at a
-crossing is met at all six. Frequencies and M1's drain-gate voltage are the worst over the
-four tuning ends.
+The crossing benches were run as ``make crossings`` runs them, on a copy of the working tree
+whose netlists, layout and osc, tune and negres benches are those of commit 7591bd2 (the
+slow loop with the 0.43 kohm varactor-gate bias), with the drawn core extracted and its
+fingers merged, as in the sign-off. Every row of the sign-off
+configuration that applies at a crossing is met at all six. Frequencies and M1's
+drain-gate voltage are the worst over the four tuning ends.
+
+=================  =====  ===========  ========  =========  ==========  ========  =====  ======
+Crossing           Ratio  Bottom       Top       Overlap    M1 Vdg (V)  Start-up  Swing  H3
+                          (GHz)        (GHz)     (MHz)                  (ns)      (Vpp)  (dBc)
+=================  =====  ===========  ========  =========  ==========  ========  =====  ======
+ss_cold_1v9        3.01   2.165        2.545     44.0       1.252       79.0      0.552  -43.2
+ff_hot_1v7         2.65   2.339        2.698     50.3       1.415       52.7      0.448  -42.8
+ff_cold_1v9        4.50   2.350        2.722     61.9       1.832       41.1      0.769  -33.5
+ff_hot_1v7_high    2.04   2.164        2.538     32.3       1.063       76.9      0.324  -44.1
+ss_cold_1v9_low    3.74   2.341        2.707     62.2       1.707       52.8      0.656  -37.2
+ss_hot_1v7_high    2.13   2.161        2.529     34.2       0.974       93.6      0.375  -47.9
+=================  =====  ===========  ========  =========  ==========  ========  =====  ======
+
+The hot 1.7 V crossings with high resistors are now the tightest: the ratio at
+ff_hot_1v7_high is 2.04 against 2 and its swing 0.324 against 0.3 Vpp, where the fast loop
+read 2.21 and 0.368 (commit 40129ce). The lower varactor-gate bias takes about 14% of the
+ratio at tt through tank loss (doc/attempts.rst, varactor_bias_share), and the hot, high-R
+crossing has the least current in M1. The band bottom at ff_cold_1v9 (2.350 against 2.38
+GHz), the band top at ss_hot_1v7_high (2.529 against 2.50 GHz) and M1's drain-gate voltage
+at ff_cold_1v9 (1.832 against 1.98 V) keep margins like those of the fast loop. The supply
+current beyond the reference with en low is at most 3.4 uA (ff_hot_1v7). No case failed,
+so no crossing is kept as a row of its own.
+
+The fast loop's crossing run on commit 40129ce read:
 
 =================  =====  ===========  ========  =========  ==========  ========  =====  ======
 Crossing           Ratio  Bottom       Top       Overlap    M1 Vdg (V)  Start-up  Swing  H3
@@ -65,10 +90,3 @@ ff_hot_1v7_high    2.21   2.161        2.542     33.5       1.227       18.3    
 ss_cold_1v9_low    3.94   2.341        2.717     61.7       1.746       11.3      0.668  -37.2
 ss_hot_1v7_high    2.29   2.155        2.530     35.9       1.129       20.1      0.426  -45.1
 =================  =====  ===========  ========  =========  ==========  ========  =====  ======
-
-The tightest margins are the ratio at ff_hot_1v7_high (2.21 against 2), the band bottom at
-ff_cold_1v9 (2.353 against 2.38 GHz), the band top at ss_hot_1v7_high (2.530 against
-2.50 GHz) and M1's drain-gate voltage at ff_cold_1v9 (1.896 against 1.98 V). The ratio and
-the oxide both follow Id1, at opposite crossings, so a gain in one is paid in the other.
-The supply current beyond the reference with en low is at most 3.4 uA (ff_hot_1v7). No
-case failed, so no crossing is kept as a row of its own.

@@ -15,9 +15,9 @@ extracted with its parallel fingers merged, in the whole sign-off run
 entry names another run, and they were not read again on the present core. ``R-cross`` is
 the crossing run of ``doc/crossings.rst`` on the same commit. ``R-model`` is the whole
 sign-off run on commit f1d5986, which adds the model bench and the fault coupling_width; R10
-names it. Results of R12, R13 and R18 to R30 are from the present core in the CI run
-``R-ci``, named in the README, and from the one-bench runs that doc/attempts.rst and
-doc/phase_noise.rst name.
+names it. Results of R12, R13 and R18 to R30 are from the present core in ``R-ci``, the CI
+run (``.ci/run``) on a clean clone of commit 7591bd2, and from the runs that
+doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ doc/phase_noise.rst name.
        prints the largest held loop gain from 1 kHz to 1 MHz over the free one (row
        ccnf_hold, at most 1%).
      - loop at every corner; the loop tests with a hold of known gain.
-     - 0.066% at tt, 0.038% at ss_cold and 0.102% at ff_hot (R-ci).
+     - 0.059% at tt, 0.038% at ss_cold and 0.102% at ff_hot (R-ci).
    * - R21
      - The loop crossed over near 140 MHz, a long M3 in weak inversion added its channel's
        delay there, and the attempts at ccnf_noise lost the margin.
@@ -277,7 +277,7 @@ doc/phase_noise.rst name.
        um MOS capacitor, Rd of about 0.6 kohm to the RF gate, M3 300/2 um. The amplitude was
        re-balanced with Cf 1.17 pF, C2 5/5 um and Rr 305 ohm (doc/failures.rst).
      - loop, noise, closein and osc at every corner; osc, tune and negres at the crossings.
-     - Phase margin 74.7, 83.7 and 72.2 deg, crossover 16 MHz at tt; ccnf_noise 9.96, 8.80
+     - Phase margin 75.5, 83.7 and 72.2 deg, crossover 15.3 MHz at tt; ccnf_noise 9.96, 8.80
        and 10.06 dB; ccnf_closein at least 15.1, 14.0 and 11.9 dB at tt, ss_cold and ff_hot
        (R-ci).
    * - R22
@@ -305,8 +305,8 @@ doc/phase_noise.rst name.
        nets) and weighted by S_id/gm^2. The drain-to-source form is printed only.
      - closein at every corner; closein tests for finding the fingers in flat and
        hierarchical netlists.
-     - At tt, band 0, the threshold form reads M1 held over CCNF at 19.5 dB against 3.1 dB
-       for the drain-to-source form (the slow-loop core with the first varactor bias).
+     - M1's threshold form reads 18.7 to 24.5 dB held over CCNF, the drain-to-source form
+       -5.9 to -16.3 dB, over the corners and bands (R-ci).
    * - R25
      - The white plateau modulates the oscillator at 1 MHz as flicker does, and a corner from
        the 1/f part alone drops that term.

@@ -278,19 +278,23 @@ the amplitude. CCNF is what holds the mean current. A series resistance restores
 loop gain and with it a settled amplitude, but the held figure then depends on it (hand runs
 of the ccnf deck at tt, site ``s``, on the drawn core before the slow loop):
 
-=================  ===================  ==========  ===========
-Series resistance  Held shift (Hz/uA)   Resolution  Suppression
-=================  ===================  ==========  ===========
+=================  ====================  ==========  ===========
+Series resistance  Held shift (Hz/uA)    Resolution  Suppression
+=================  ====================  ==========  ===========
 1 mohm             no settled state
 100 ohm            under 8 x resolution
-200 ohm            54904                3484        15.9 dB
-400 ohm            23588                411         8.59 dB
-=================  ===================  ==========  ===========
+200 ohm            54904                 3484        15.9 dB
+400 ohm            23588                 411         8.59 dB
+=================  ====================  ==========  ===========
 
-The transients (ccnf and closein) therefore close the same hold through 400 ohm, and the loop
-bench prints the loop gain that this leaves (``hold_damped_gain_pct``) beside the clean hold's
-(``hold_gain_pct``, row ccnf_hold). The runs at the operating point (loop, noise) close it
-through 1 mohm.
+The transients (ccnf and closein) therefore closed the same hold through 400 ohm for a
+while, which left 3.5% of the free loop gain in the held core at tt. With the hold moved to
+the level node ``gl`` of the slow loop, behind Rd and the MOS capacitor, runs of
+``signoff sim`` on scratch copies at tt settled through 100 ohm (0.86% left) and through 1
+mohm, and the closein bench settled through 1 mohm at ss_cold and ff_hot too. Every bench
+now closes the hold through 1 mohm. The held figures move with the series resistance (ccnf
+at tt, site ``s``, slow-loop core with the first varactor bias): +3.0 dB through 400 ohm,
++8.3 dB through 100 ohm and +10.3 dB through 1 mohm.
 
 Bench faults of the close-in work
 ---------------------------------
@@ -347,3 +351,14 @@ On the extracted core at tt (``signoff sim signoff/tetlo.toml closein --corner t
   since start-up takes up to 101 ns at ss_cold. At ss_cold its 60 ns block runs then ended
   with the amplitude moving 0.55% (``model --corner ss_cold``), so the block, supply,
   temperature and whole-circuit runs are now 100 ns long.
+
+Varactor-gate bias above the core
+---------------------------------
+
+The first closein run of the slow loop at tt (extracted core, band 0, vtune 0.9 V) put 73%
+of the 10 kHz sum on the varactor-gate bias and 25% on M1 and M3: once the loop worked, the
+bias's 3.9 kohm set the close-in noise, 4.5 dB above the core's own sources. Its thermal
+noise moves each varactor as vtune does, so only a lower resistance helps. The bias is now
+0.43 kohm at the same tap (attempts in doc/attempts.rst), for 1.2 mA of supply current and
+1.6 dB at 1 MHz at tt. At ff_hot the varactor's C-V step lies nearer vtune 0.9 V and the bias
+still leads (row varactor_bias_share, pending).

@@ -36,12 +36,53 @@ enters no sum. The phase noise is
 
 with n_j = 2 for a source that sits in each half. A shift below the run's resolution (the
 spread of the zero levels) is floored at it and marked with ``bound_<source> = 1``. The
-estimate holds below the loop's crossover (about 16 MHz at tt) and below the settling of
+estimate holds below the loop's crossover (8 to 23 MHz over the corners) and below the settling of
 the bias nodes, which covers 10 and 100 kHz. The bench prints each source's share of the
 10 kHz sum, ``pn_fm_10khz_dbchz`` and ``pn_fm_100khz_dbchz`` in both modes, the benefit
 ``ccnf_closein_db`` (held over CCNF at 10 kHz, row ccnf_closein) and how far the
 varactor-gate bias lies below the core's own sources (row varactor_bias_share). It runs at
 both bands at vtune 0.9 V.
+
+Sources at the three corners
+----------------------------
+
+Shares of the 10 kHz sum in band 0 at vtune 0.9 V, with the loop free (CCNF) and with the
+level nodes held, from the closein runs of the CI run on a clean clone of commit 7591bd2
+(``.ci/run``, the same figures as ``signoff sim signoff/tetlo.toml closein --corner C``).
+
+==================  =======  =======  =======  =======  =======  =======
+Source (%)          tt                ss_cold           ff_hot
+------------------  ----------------  ----------------  ----------------
+\                   CCNF     held     CCNF     held     CCNF     held
+==================  =======  =======  =======  =======  =======  =======
+M1 threshold        31.1     92.3     34.8     89.7     10.3     90.9
+M3 threshold        55.7     7.1      62.5     9.9      25.6     6.7
+Gate load           0.87     0.00     1.09     0.00     0.28     0.00
+Rd                  0.11     0.33     0.14     0.35     0.04     0.34
+Rr                  0.79     0.00     0.78     0.00     0.40     0.00
+Rt                  0.02     0.01     0.02     0.01     0.01     0.01
+Bank-plate bias     1.23     0.02     0.59     0.02     1.03     0.03
+Varactor-gate bias  9.54     0.17     0.02     0.00     58.9     1.90
+Enabled rail        0.64     0.01     0.02     0.00     3.40     0.10
+Sum (dBc/Hz)        -84.9    -67.4    -81.0    -65.6    -85.4    -70.4
+==================  =======  =======  =======  =======  =======  =======
+
+With the loop free M3's threshold noise is now the largest core source, as the loop trades
+M1's flicker noise for M3's. Its gate area is 25 times M1's, so M3's gate-referred noise
+at 10 kHz is about a quarter of M1's (15 against 65 nV/rtHz at tt), while the loop cuts M1's
+sensitivity by 19 to 25 dB over the corners and bands. A drain-to-source current at M1, the
+cross-check, reads 6 to 16 dB worse with the loop than held, which is why it enters no
+sum. The benefit ``ccnf_closein_db`` is 17.6, 15.4 and 15.0
+dB in band 0 and 15.1, 14.0 and 11.9 dB in band 1 at tt, ss_cold and ff_hot. At ff_hot the
+varactor's C-V step lies near vtune 0.9 V, the bias shifts the frequency by 66 kHz/uA
+against 33 kHz/uA at tt and 2.8 kHz/uA at ss_cold, and the varactor-gate bias leads the sum
+(row varactor_bias_share, pending). The gate load's held shift at ss_cold lies under the
+run's resolution and is floored there.
+
+At the peak VCO gain (``make closein-peak``, tt, vtune 0.7 V, run on the working tree of
+commit 7591bd2) the sum is -82.4 dBc/Hz at 10 kHz in band 0 and -83.6 in band 1 with the
+loop free, with 59% and 54% on the varactor-gate bias, and the CCNF benefit is 15.1 and 13.0
+dB.
 
 Leeson estimate
 ---------------

@@ -82,6 +82,7 @@ proc sheet::config {name} {
 proc sheet::log {path {strict 1}} {
     set figures {}
     set notes {}
+    set stops {}
     set number 0
     foreach line [split [sheet::load $path] \n] {
         incr number
@@ -91,6 +92,8 @@ proc sheet::log {path {strict 1}} {
         }
         if {[regexp {^note: (.*)$} $line -> note]} {
             lappend notes $note
+        } elseif {$strict && [regexp {^[a-z_]+: (.+)$} $line -> message]} {
+            lappend stops $message
         } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} $line -> name value]} {
             if {[catch {sheet::number $value}]} {
                 error "$path:$number: unreadable figure \"$line\""
@@ -103,7 +106,7 @@ proc sheet::log {path {strict 1}} {
             error "$path:$number: unparsed line \"$line\""
         }
     }
-    dict create figures $figures notes $notes path $path
+    dict create figures $figures notes $notes stops $stops path $path
 }
 
 # a command bench's log also holds its tools' own output, so only figure-like lines count there
@@ -433,6 +436,8 @@ proc sheet::cornercells {bench suffix name digits noted} {
             lappend cells [sheet::number [dict get $log figures $name] $digits]
         } elseif {$noted eq "noted" && [llength [dict get $log notes]]} {
             lappend cells "not judged, see note"
+        } elseif {[llength [dict get $log stops]]} {
+            lappend cells "no figure, see note"
         } else {
             error "missing figure $name in [dict get $log path]"
         }
@@ -444,8 +449,12 @@ proc sheet::notes {bench} {
     variable corners
     set lines {}
     foreach corner $corners {
-        foreach note [dict get [sheet::run $bench $corner] notes] {
+        set log [sheet::run $bench $corner]
+        foreach note [dict get $log notes] {
             lappend lines "- $corner: $note"
+        }
+        foreach stop [dict get $log stops] {
+            lappend lines "- $corner: the bench stopped: $stop"
         }
     }
     if {[llength $lines] == 0} {
@@ -589,6 +598,24 @@ proc sheet::plot {work plots} {
         }
     }
 
+    # phase noise at tt, band 0, vtune 0.9 V: leeson from the noise bench, the sum by
+    # frequency sensitivity from the closein bench
+    set phase {}
+    foreach {bench run prefix offsets title} {
+        noise tt pn {10khz 1e4 1mhz 1e6} Leeson
+        closein tt_band_0_vtune_0.9 pn_fm {10khz 1e4 100khz 1e5} sensitivity
+    } {
+        foreach mode {ccnf held} suffix {{} _held} dash {1 2} {
+            set points [lmap {name offset} $offsets {
+                list $offset [sheet::figure $bench $run ${prefix}_$name${suffix}_dbchz]
+            }]
+            set color [expr {$bench eq "noise" ? "#1f77b4" : "#d62728"}]
+            sheet::data [file join $work phase.$bench.$mode] $points
+            lappend phase "'$work/phase.$bench.$mode' with linespoints pt 7 ps 0.8 dt $dash\
+                lc rgb '$color' title '$title, [expr {$mode eq "ccnf" ? "CCNF" : "gates held"}]'"
+        }
+    }
+
     set common {
         set terminal pngcairo size 640,400 font ",10" noenhanced
         set grid lc rgb '#dddddd'
@@ -609,12 +636,19 @@ proc sheet::plot {work plots} {
     puts $channel {set ylabel "VCO gain (MHz/V)"}
     puts $channel "set key maxrows 2"
     puts $channel "plot [join $gain {, }]"
+    puts $channel "set output '[file join $plots phase_noise.png]'"
+    puts $channel {set xlabel "offset (Hz)"}
+    puts $channel {set ylabel "phase noise (dBc/Hz)"}
+    puts $channel "set logscale x"
+    puts $channel "set xrange \[3e3:3e6\]"
+    puts $channel "set key right top Right noreverse maxrows 4"
+    puts $channel "plot [join $phase {, }]"
     puts $channel "unset output"
     close $channel
     if {[catch {exec gnuplot $script 2>@1} message]} {
         error "gnuplot: $message"
     }
-    foreach name {tuning.png vco_gain.png} {
+    foreach name {tuning.png vco_gain.png phase_noise.png} {
         if {![file isfile [file join $plots $name]] || [file size [file join $plots $name]] == 0} {
             error "gnuplot wrote no $name"
         }

@@ -3,8 +3,10 @@
 TETLO is a two-band 2.4 GHz LC oscillator IP on SKY130 for the local-oscillator port of a
 continuous-wave Doppler motion sensor. A differential Colpitts core drives an external
 4 nH coil. Each half of the core holds its own switching-device current with a
-current-current negative feedback (CCNF) loop, so that low-frequency current at the source
-side of the switching device does not move the oscillating device's bias. A MOS-varactor
+current-current negative feedback (CCNF) loop, so that the switching device's own
+low-frequency noise does not move its bias and the carrier's frequency. The loop is slow:
+the feedback device drives a level node of its own, whose MOS capacitor sets the loop's
+dominant pole, and reaches the RF gate through a resistor. A MOS-varactor
 and switched-MIM network tunes the tank, a pfet mirror biases the IP from a 200 uA bench
 current, and a resistively loaded differential pair drives the mixer gates.
 
@@ -27,78 +29,81 @@ same corner. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The table is the one that `make datasheet` wrote for `doc/datasheet.md` from the whole
-sign-off run `signoff run signoff/tetlo.toml` and `signoff run signoff/tetlo_core.toml` on
-commit f1d5986, after `make extract`, and it holds the same figures as the datasheet's
-Specification rows. Every row of the whole circuit is simulated on the drawn core,
-extracted by Magic with its parallel fingers merged, with the schematics of the bias and
-the buffer. The verdict of that run is SIGNOFF OPEN for `signoff/tetlo.toml`, with
-everything that fails on `signoff/pending`, and SIGNOFF PASS for `signoff/tetlo_core.toml`.
-"tt" is 1.8 V and 27 C over both bands and `vtune` ends (or over the mismatch samples where
-the row has them); the worst corner is signoff's pick over tt, ss_cold (1.7 V, -20 C, high
-R and C) and ff_hot (1.9 V, 85 C, low R and C). `model_agreement` compares the model in
-Icarus with the transistors. The crossings of the ranges are in `doc/crossings.rst`.
+The table is the one that `make datasheet` wrote for `doc/datasheet.md` from the CI run
+(`.ci/run`) on commit 7591bd2, in a clean clone with an empty HOME, and it holds the same
+figures as the datasheet's Specification rows. Every row of the whole circuit is simulated
+on the drawn core, extracted by Magic with its parallel fingers merged, with the
+schematics of the bias and the buffer. The verdict of that run is SIGNOFF OPEN for
+`signoff/tetlo.toml`, with everything that fails on `signoff/pending`, and SIGNOFF PASS for
+`signoff/tetlo_core.toml`. "tt" is 1.8 V and 27 C over both bands and `vtune` ends (or over
+the mismatch samples where the row has them); the worst corner is signoff's pick over tt,
+ss_cold (1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
+`model_agreement` compares the model in Icarus with the transistors. The crossings of the
+ranges are in `doc/crossings.rst`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| osc_typical | at least 2.3, at most 2.7 GHz | 2.595 GHz | 2.595 GHz at tt | met |
-| osc_corners | at least 2, at most 3 GHz | 2.246 to 2.625 GHz | 2.167 GHz at ss_cold band=1 vtune=0.2 | met |
-| band_bottom | at most 2.38 GHz | 2.246 GHz | 2.334 GHz at ff_hot | met |
-| band_top | at least 2.5 GHz | 2.625 GHz | 2.547 GHz at ss_cold | met |
-| band_overlap | at least 10 MHz | 48.02 MHz | 37.01 MHz at ss_cold | met |
-| ccnf_suppression | at least 6 dB | 7.471 dB | -3.061 dB at ss_cold | unmet |
-| ccnf_suppression_mismatch | at least 6 dB | 6.929 to 7.802 dB, 10 samples | 6.929 dB at tt sample 2 | met |
-| ccnf_phase_margin | at least 45 deg | 76.69 deg | 71.58 deg at ff_hot | met |
-| negative_resistance | at least 2 | 3.040 | 2.955 at ss_cold | met |
-| startup | at most 150 ns | 11.74 to 14.20 ns | 18.31 ns at ss_cold band=1 vtune=0.2 | met |
-| swing | at least 0.3 V | 0.5541 to 0.6299 V | 0.5337 V at ff_hot band=1 vtune=0.2 | met |
-| second_harmonic | at most -20 dBc | -82.35 to -74.92 dBc | -74.92 dBc at tt band=0 vtune=1.6 | met |
-| second_harmonic_mismatch | at most -20 dBc | -67.61 to -53.19 dBc, 10 samples | -53.19 dBc at tt sample 7 | met |
-| third_harmonic | at most -20 dBc | -44.55 to -40.82 dBc | -39.87 dBc at ff_hot band=0 vtune=1.6 | met |
-| supply_current | at most 16 mA | 7.100 to 7.211 mA | 7.211 mA at tt band=1 vtune=0.2 | met |
-| model_agreement | at most 1 % | 0.01774 % | 0.01774 % at tt | met |
-| phase_noise_1mhz | at most -112 dBc/Hz | -114.2 dBc/Hz | -111.1 dBc/Hz at ss_cold | missed (stretch) |
-| phase_noise_10khz | at most -70 dBc/Hz | -55.62 dBc/Hz | -51.69 dBc/Hz at ss_cold | missed (stretch) |
+| osc_typical | at least 2.3, at most 2.7 GHz | 2.601 GHz | 2.601 GHz at tt | met |
+| osc_corners | at least 2, at most 3 GHz | 2.248 to 2.618 GHz | 2.171 GHz at ss_cold band=1 vtune=0.2 | met |
+| band_bottom | at most 2.38 GHz | 2.248 GHz | 2.336 GHz at ff_hot | met |
+| band_top | at least 2.5 GHz | 2.618 GHz | 2.542 GHz at ss_cold | met |
+| band_overlap | at least 10 MHz | 47.92 MHz | 34.87 MHz at ss_cold | met |
+| ccnf_suppression | at least 6 dB | not measured | not measured | not measured |
+| ccnf_suppression_mismatch | at least 6 dB | not measured | not measured | not measured |
+| ccnf_phase_margin | at least 45 deg | 75.52 deg | 72.19 deg at ff_hot | met |
+| negative_resistance | at least 2 | 2.868 | 2.820 at ff_hot | met |
+| startup | at most 150 ns | 59.51 to 64.83 ns | 101.0 ns at ss_cold band=1 vtune=1.6 | met |
+| swing | at least 0.3 V | 0.5227 to 0.6021 V | 0.5026 V at ff_hot band=1 vtune=1.6 | met |
+| second_harmonic | at most -20 dBc | -83.41 to -69.69 dBc | -69.69 dBc at tt band=0 vtune=1.6 | met |
+| second_harmonic_mismatch | at most -20 dBc | -69.76 to -50.51 dBc, 10 samples | -50.52 dBc at tt sample 10 | met |
+| third_harmonic | at most -20 dBc | -45.94 to -42.88 dBc | -42.14 dBc at ff_hot band=0 vtune=0.2 | met |
+| supply_current | at most 16 mA | 8.203 to 8.223 mA | 8.223 mA at tt band=0 vtune=1.6 | met |
+| model_agreement | at most 1 % | 0.05533 % | 0.05533 % at tt | met |
+| phase_noise_1mhz | at most -112 dBc/Hz | -113.6 dBc/Hz | -113.0 dBc/Hz at ss_cold | met (stretch) |
+| phase_noise_10khz | at most -70 dBc/Hz | -63.75 dBc/Hz | -62.89 dBc/Hz at ss_cold | missed (stretch) |
 | ibias_off | at least 0.3 V | 0.6531 V | 0.3812 V at ss_cold | met |
-| idd_off | at most 10 uA | 0.4870 uA | 5.138 uA at ff_hot | met |
-| m1_drain_gate | at most 1.98 V | 1.269 to 1.474 V | 1.763 V at ff_hot band=0 vtune=1.6 | met |
-| model_agreement_corners | at most 1 % | 0.01774 % | 0.2429 % at ff_hot | met (stretch) |
-| ccnf_noise | at least 6 dB | 1.983 dB | 1.043 dB at ff_hot | unmet |
-| core_negative_resistance (tetlo_core) | at least 2 | 3.051 | 2.979 at ss_cold | met |
+| idd_off | at most 10 uA | 0.5007 uA | 5.162 uA at ff_hot | met |
+| m1_drain_gate | at most 1.98 V | 1.202 to 1.350 V | 1.652 V at ff_hot band=0 vtune=0.2 | met |
+| model_agreement_corners | at most 1 % | 0.05533 % | 0.2388 % at ff_hot | met (stretch) |
+| ccnf_noise | at least 6 dB | 9.958 dB | 8.797 dB at ss_cold | met |
+| ccnf_hold | at most 1 % | 0.05886 % | 0.1020 % at ff_hot | met |
+| ccnf_closein | at least 6 dB | 15.07 to 17.57 dB | 11.90 dB at ff_hot band=1 vtune=0.9 | met |
+| varactor_bias_share | at least 6 dB | 9.679 to 11.37 dB | -2.065 dB at ff_hot band=0 vtune=0.9 | unmet |
+| core_negative_resistance (tetlo_core) | at least 2 | 2.991 | 2.922 at ff_hot | met |
 
 The CCNF figure is the frequency shift per uA injected at the switching-device sources
-`s`, against the same core with each gate held through a bench-only choke. A current at `s`
-reaches the loop's sensing resistor exactly as the channel current does, so a loop that
-samples the source current cannot hold the channel against it to first order. The row
-reads +7.5 dB at tt and over the mismatch samples, and -3.1 dB at ss_cold, and stays on the
-list of open items with the analysis and three attempts in `doc/attempts.rst`. The shift
-for a current at the tail node `t` is printed beside it (+16.3 dB at tt) and gates nothing.
-An earlier run on the schematic core alone (commit 8eded1c) stopped the ccnf bench at tt and
-ff_hot because the held gate settled more than 5 mV off its measured bias, a case that the
-extracted runs do not meet.
+`s`, against the same core with each level node `gl` held through a bench-only hold. A
+current at `s` reaches the loop's sensing resistor exactly as the channel current does, so
+a loop that samples the source current cannot hold the channel against it to first order.
+The row is out of reach in the lock and stays on `signoff/pending`. On the present core it
+reads -14.7 dB at tt and -10.3 dB at ff_hot, and at ss_cold, as in one of the ten mismatch
+samples, the held shift lies under eight times its resolution, so the bench stops without a
+figure and signoff reports the row as not measured. Over the other nine samples it reads
+-12.4 to -16.8 dB. Before the slow loop and the clean hold it read +7.5 dB at tt and +6.9 to
++7.8 dB over the samples, with a hold that left the held core a loop gain near 0.6.
 
-`ccnf_noise` compares the low-frequency current noise into the tank with the loop and with
-the gates held. The loop exchanges M1's flicker noise for the feedback device's, and a
-feedback device large enough for 6 dB lost the loop's phase margin, so the row stays open.
-Stretch rows are estimates from `.noise` through Leeson's expression with the coil's Q, and
-gate nothing.
+What the loop is for holds: the low-frequency current noise into the tank is 8.8 to 10.1 dB
+lower with CCNF than held (`ccnf_noise`), and the close-in phase noise by frequency
+sensitivity is 11.9 to 17.6 dB lower (`ccnf_closein`), -84.9 dBc/Hz at 10 kHz at tt in band
+0 against -67.4 held. The method, the sources and their shares at the three corners are in
+`doc/phase_noise.rst`. The varactor-gate bias stays 6 dB below the core's own sources at tt
+and ss_cold but not at ff_hot, where the varactor's C-V step lies near `vtune` 0.9 V
+(`varactor_bias_share`, pending with its attempts in `doc/attempts.rst`). The stretch rows
+are Leeson estimates from `.noise` with the coil's Q, and gate nothing. The 10 kHz one reads
+about 21 dB above the sensitivity estimate, because it takes the tank current's noise at
+the operating point through the resonator instead of the frequency shifts.
 
 `model_agreement` is the worst of the four band ends, the model in Icarus against the whole
-circuit, both at tt: 0.018%. The same comparison at ss_cold and ff_hot reads at most 0.24%
-(stretch row `model_agreement_corners`). The model takes the core capacitance from settled
-block transients; an AC run of the same core at its operating point reads 11 to 12% less
-(925.5 against 1048 fF at band 0, `vtune` 0.2 V, tt), which alone would move the frequency
-by about 6%.
+circuit, both at tt: 0.055%. The same comparison at ss_cold and ff_hot reads at most 0.24%
+(stretch row `model_agreement_corners`).
 
-The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS on the same
-commit): zero DRC errors in Magic and KLayout, an LVS match, and an area of 30,155 um2.
-The whole `.ci/run` on a clean clone of commit e759dcd, which changes no netlist, bench or
-measurement after f1d5986 (only this README, the design review, a test and a reason on
-`signoff/pending`), took 11.5 minutes of wall time on 8 cores with an empty HOME: 258 tests passed, 0 failed, SIGNOFF OPEN
-for `signoff/tetlo.toml` (18 of 20 rows, the two unmet rows on `signoff/pending`, both faults
-caught) and SIGNOFF PASS for `signoff/tetlo_core.toml`. Its figures were compared with the
-table for the rows that its log prints (ccnf_suppression, ccnf_noise, the stretch rows and
-the core's area) and are the same.
+The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS in the same run):
+zero DRC errors in Magic and KLayout, an LVS match, and an area of 40,198 um2. The whole
+`.ci/run` took 23.0 minutes of wall time on 8 cores, 3 minutes over the 20 that the close-in
+work allows: 303 tests passed and 0 failed, SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23
+rows, the three others on `signoff/pending`, both faults caught) and SIGNOFF PASS for
+`signoff/tetlo_core.toml`. The benches' own time is mostly the ccnf bench (13 runs of about
+4 minutes, both sites) and the closein bench (6 runs of about 4 minutes on two threads).
 
 ## Pins
 
@@ -117,14 +122,14 @@ the core's area) and are the same.
 | Block | File | Contents |
 |---|---|---|
 | tetlo | `netlist/tetlo.spice` | top level, no devices of its own |
-| tetlo_core | `netlist/tetlo_core.spice`, drawn by `layout/tetlo_core.tcl` | two CCNF halves, 8.1 kohm gate loads (res_high_po_1p41), tuning network |
-| tetlo_ccnf_half | `netlist/tetlo_ccnf_half.spice` | M1 160/0.15 um, M3 200/0.5 um, Rr 271 ohm, Rt 12.5 ohm, Cf 1.37 pF, C2 0.72 pF, Cx 0.73 pF |
-| tetlo_tune | `netlist/tetlo_tune.spice` | nfet varactors 416/0.5 um behind 1.33 pF MIM, 0.38 pF switched bank, band inverter |
+| tetlo_core | `netlist/tetlo_core.spice`, drawn by `layout/tetlo_core.tcl` | two CCNF halves, 8.1 kohm gate loads (res_high_po_1p41) on the level nodes, tuning network |
+| tetlo_ccnf_half | `netlist/tetlo_ccnf_half.spice` | M1 160/0.15 um, M3 300/2 um, level node `gl` with a 50/20 um MOS capacitor and Rd of about 0.6 kohm to the gate, Rr 305 ohm, Rt 12.5 ohm, Cf 1.17 pF, C2 5/5 um, Cx 0.73 pF |
+| tetlo_tune | `netlist/tetlo_tune.spice` | nfet varactors 416/0.5 um behind 1.33 pF MIM with a 0.43 kohm gate bias, 0.38 pF switched bank, band inverter |
 | tetlo_bias | `netlist/tetlo_bias.spice` | low-voltage cascode pfet mirror, en inverter, enabled rail vdd_en, buffer biases |
 | tetlo_buffer | `netlist/tetlo_buffer.spice` | MIM divider, nfet pair 40 um, 300 ohm res_high_po loads |
 
-The nets of the core that benches probe (`s_p`, `t_p`, `g_p`, the `_n` side, `var_p`,
-`var_n`, `plate_p`, `plate_n`) are listed once in `netlist/tetlo_core_probes.txt`. The
+The nets of the core that benches probe (`s_p`, `t_p`, `g_p`, `gl_p`, the `_n` side,
+`var_p`, `var_n`, `plate_p`, `plate_n`) are listed once in `netlist/tetlo_core_probes.txt`. The
 layout script labels each of them in the top cell, a test holds every bench's probes to
 that list, and every bench checks that its probes are live. The layout itself is
 described in `layout/README.md` and pictured in `doc/tetlo_core.png`.
@@ -174,6 +179,9 @@ at typical, printing its figures:
 
     make typical
 
+It leaves out the mismatch samples, and it exits non-zero while a row misses at tt. At
+present ccnf_suppression misses there; it is on `signoff/pending`.
+
 The tests (measurement code, the model's Icarus testbench and parameter extraction, the
 datasheet script, finger merging, and the kit-device and probe checks of the netlists):
 
@@ -182,6 +190,8 @@ datasheet script, finger merging, and the kit-device and probe checks of the net
 Other targets: `make sim BENCH=osc CORNER=ss_cold` runs one bench at one corner,
 `make signoff` runs the whole sign-off of both configurations as CI does, `make crossings`
 runs the shortest benches at the six crossings of `crossings/tetlo.toml` (outside CI),
+`make closein-peak` runs the closein bench at the peak VCO gain (tt, `vtune` 0.7 V, outside
+CI),
 `make layout` and `make extract` build the drawn core and its merged extraction under
 `build/`, `make png` redraws the layout picture, and `make block DECK=settle CORNER=tt`
 runs a block deck from `benches/block` by hand. `make datasheet RUN="signoff run on commit
@@ -194,10 +204,11 @@ logs of a whole sign-off run under `build/signoff`.
 |---|---|---|
 | osc | osc_typical, osc_corners, startup, swing, harmonics, supply_current, ibias_off, idd_off, m1_drain_gate | en rises through 500 ohm with a 100 ps edge, seeded tank noise starts the core, figures from a settled differential oscillation; the off state is read before en rises |
 | tune | band_bottom, band_top, band_overlap | four settled transients, both bands at both vtune ends; also the varactor oxide and the lowest bank plate level |
-| ccnf | ccnf_suppression, ccnf_suppression_mismatch | +-50 uA staircase at `s` (and at `t`, printed only) in both halves, with CCNF and with each gate held through a bench-only choke; also the shifts of the tank amplitude and the `s`, `g` and Rr-drop levels |
+| ccnf | ccnf_suppression, ccnf_suppression_mismatch | +-50 uA staircase at `s` (and at `t`, printed only) in both halves, with CCNF and with each level node held through the bench hold; also the shifts of the tank amplitude and the `s`, `g` and Rr-drop levels |
 | negres | negative_resistance | AC admittance of the IP and of its passive tank parts, differential and common mode, both bands and vtune ends |
-| loop | ccnf_phase_margin | T = H_held/H_free - 1 from the drop across Rr with a current at `t` |
-| noise | phase_noise_1mhz, phase_noise_10khz, ccnf_noise | `.noise` of the tank current with the gates free and held, and Leeson's expression (estimates) |
+| loop | ccnf_phase_margin, ccnf_hold | T = H_held/H_free - 1 from the drop across Rr with a current at `t`, the gate held ideally; the same with the bench hold on `gl` gives the held core's loop gain, whose largest ratio to the free one from 1 kHz to 1 MHz is row ccnf_hold |
+| noise | phase_noise_1mhz, phase_noise_10khz, ccnf_noise | `.noise` of the tank current with the loop free and held, a power law plus a white floor fitted below 1 MHz, and Leeson's expression (estimates) |
+| closein | ccnf_closein, varactor_bias_share | the oscillating circuit with each low-frequency source stepped in turn (thresholds of M1 and M3, currents across the resistors, the enabled rail), free and held; the shifts weighted by each source's own density give the phase noise at 10 and 100 kHz (estimates, `doc/phase_noise.rst`) |
 | model | model_agreement, model_agreement_corners | command bench: settled block transients of the drawn core give the model's parameters, Icarus runs the model, settled whole-circuit transients give the band ends |
 | core (core configuration) | core_negative_resistance | admittance of the drawn core alone with the buffer's and the wiring's estimated loads |
 
@@ -224,6 +235,7 @@ checks against the schematic and against Magic's capacitance.
 - `doc/datasheet.md`: the datasheet, generated by `make datasheet` from a whole sign-off run.
 - `doc/design_review.rst`: the review findings, their fixes and present results.
 - `doc/crossings.rst`: the crossing runs, first cut and present design.
+- `doc/phase_noise.rst`: the two phase-noise estimates, their sources and shares.
 - `doc/attempts.rst`: the recorded attempts at missed limits, with the analysis.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `layout/README.md`: floorplan, layers and labels of the drawn core.

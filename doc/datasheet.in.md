@@ -221,12 +221,19 @@ Source: {{origin tetlo}}, osc bench.
 
 ### Phase noise
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. The noise bench
-runs `.noise` of the tank current and applies Leeson's expression with the coil's Q to the
-carrier of a settled transient. The held column is the same core with each
-feedback gate held at its bias through a bench-only choke, which stands in for a core
-without the loop, in the way that the CCNF paper compares its core with a conventional
-one (Section III, Table 1). All figures are at `vtune` 0.9 V in band 0.
+ngspice has no periodic noise analysis, so the phase noise is estimated in two ways. The
+noise bench runs `.noise` of the tank current and applies Leeson's expression with the
+coil's Q to the carrier of a settled transient. The closein bench steps each low-frequency
+noise source of the oscillating circuit, reads the frequency shift per unit of the source,
+and sums the shifts weighted by each source's own density. The held figures are the same
+core with the level node `gl` of each half held at its bias through a bench-only hold,
+which stands in for a core without the loop, in the way that the CCNF paper compares its
+core with a conventional one (Section III, Table 1). All figures are at `vtune` 0.9 V.
+
+![Phase noise against offset](phase_noise.png)
+
+The plot is at tt in band 0. Below the loop's crossover the sensitivity estimate is the one
+that holds, and the Leeson estimate is kept for 1 MHz.
 
 | Phase noise estimate (dBc/Hz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -235,8 +242,25 @@ one (Section III, Table 1). All figures are at `vtune` 0.9 V in band 0.
 | 10 kHz offset, CCNF | {{corners noise - pn_10khz_dbchz 3}} |
 | 10 kHz offset, gates held | {{corners noise - pn_10khz_held_dbchz 3}} |
 
-Source: {{origin tetlo}}, noise bench, estimates. The stretch row at 1 MHz is
+Source: {{origin tetlo}}, noise bench, band 0, estimates. The stretch row at 1 MHz is
 {{status phase_noise_1mhz}}, and the stretch row at 10 kHz is {{status phase_noise_10khz}}.
+
+| Sensitivity estimate (dBc/Hz, dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_fm_10khz_dbchz 3}} |
+| 10 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_fm_10khz_held_dbchz 3}} |
+| 100 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_fm_100khz_dbchz 4}} |
+| 100 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_fm_100khz_held_dbchz 4}} |
+| 10 kHz, band 1, CCNF | {{corners closein band_1_vtune_0.9 pn_fm_10khz_dbchz 3}} |
+| 10 kHz, band 1, gates held | {{corners closein band_1_vtune_0.9 pn_fm_10khz_held_dbchz 3}} |
+| CCNF benefit at 10 kHz, band 0 | {{corners closein band_0_vtune_0.9 ccnf_closein_db 3}} |
+| CCNF benefit at 10 kHz, band 1 | {{corners closein band_1_vtune_0.9 ccnf_closein_db 3}} |
+| Varactor-gate bias below the core, band 0 | {{corners closein band_0_vtune_0.9 varactor_below_core_db 3}} |
+| Varactor-gate bias below the core, band 1 | {{corners closein band_1_vtune_0.9 varactor_below_core_db 3}} |
+
+Source: {{origin tetlo}}, closein bench, estimates. The row ccnf_closein is
+{{status ccnf_closein}}, and the row varactor_bias_share is {{status varactor_bias_share}}.
+The sources' shares at each corner are tabled in `doc/phase_noise.rst`.
 
 ### CCNF
 

@@ -104,7 +104,7 @@ The benches run at three corners.
 
 The figures below come from this run:
 
-> signoff run signoff/tetlo.toml and signoff run signoff/tetlo_core.toml on commit f1d5986
+> .ci/run on commit 7591bd2, in a clean clone with an empty HOME
 
 Each table names the bench that printed it and the netlist it was taken from. Figures
 marked as extracted layout are simulated on the extracted layout of tetlo_core with the schematics of tetlo_bias and tetlo_buffer. Figures marked as model come
@@ -122,34 +122,34 @@ Band 0 is the upper pair of curves.
 
 | Band | vtune | tt (GHz) | ss_cold (GHz) | ff_hot (GHz) |
 |---|---|---|---|---|
-| 0 | 0.2 V | 2.389 | 2.315 | 2.472 |
-| 0 | 1.6 V | 2.625 | 2.547 | 2.710 |
-| 1 | 0.2 V | 2.246 | 2.167 | 2.334 |
-| 1 | 1.6 V | 2.437 | 2.352 | 2.529 |
+| 0 | 0.2 V | 2.388 | 2.317 | 2.471 |
+| 0 | 1.6 V | 2.618 | 2.542 | 2.703 |
+| 1 | 0.2 V | 2.248 | 2.171 | 2.336 |
+| 1 | 1.6 V | 2.436 | 2.352 | 2.529 |
 
 Source: extracted layout, osc bench, whole circuit from `en` to a settled oscillation.
 
 | Band coverage | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Lowest frequency of the two bands (GHz) | 2.246 | 2.167 | 2.334 |
-| Highest frequency of the two bands (GHz) | 2.625 | 2.547 | 2.710 |
-| Overlap of the two bands (MHz) | 48.0 | 37.0 | 56.7 |
+| Lowest frequency of the two bands (GHz) | 2.248 | 2.171 | 2.336 |
+| Highest frequency of the two bands (GHz) | 2.618 | 2.542 | 2.703 |
+| Overlap of the two bands (MHz) | 47.9 | 34.9 | 58.3 |
 
 Source: extracted layout, tune bench, settled transients at both bands and `vtune` ends.
 
-At tt, `vtune` 0.9 V and band 0 the whole circuit runs at 2.595 GHz
+At tt, `vtune` 0.9 V and band 0 the whole circuit runs at 2.601 GHz
 (osc bench, extracted layout).
 
 The block transients of the model bench give the frequency at each tuning point.
 
 | Band | Corner (GHz) | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V | 1.6 V |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 2.389 | 2.405 | 2.470 | 2.562 | 2.611 | 2.623 | 2.625 | 2.625 |
-| 1 | tt | 2.246 | 2.259 | 2.312 | 2.389 | 2.427 | 2.435 | 2.437 | 2.437 |
-| 0 | ss_cold | 2.319 | 2.353 | 2.454 | 2.530 | 2.550 | 2.552 | 2.553 | 2.553 |
-| 1 | ss_cold | 2.170 | 2.196 | 2.280 | 2.341 | 2.354 | 2.356 | 2.356 | 2.356 |
-| 0 | ff_hot | 2.467 | 2.477 | 2.511 | 2.588 | 2.661 | 2.693 | 2.701 | 2.703 |
-| 1 | ff_hot | 2.330 | 2.338 | 2.365 | 2.431 | 2.491 | 2.517 | 2.522 | 2.524 |
+| 0 | tt | 2.387 | 2.410 | 2.486 | 2.574 | 2.609 | 2.616 | 2.617 | 2.617 |
+| 1 | tt | 2.246 | 2.265 | 2.328 | 2.402 | 2.430 | 2.434 | 2.435 | 2.435 |
+| 0 | ss_cold | 2.319 | 2.366 | 2.473 | 2.534 | 2.545 | 2.547 | 2.547 | 2.547 |
+| 1 | ss_cold | 2.173 | 2.209 | 2.299 | 2.347 | 2.355 | 2.356 | 2.356 | 2.356 |
+| 0 | ff_hot | 2.465 | 2.478 | 2.521 | 2.604 | 2.668 | 2.691 | 2.695 | 2.697 |
+| 1 | ff_hot | 2.331 | 2.342 | 2.377 | 2.448 | 2.501 | 2.519 | 2.523 | 2.524 |
 
 Source: extracted layout, model bench, settled block transients.
 
@@ -164,12 +164,12 @@ toward 1.6 V. The varactor gate tap sits low so that the gate oxide stays within
 
 | Band | Corner (MHz/V) | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | 1.5 V |
 |---|---|---|---|---|---|---|---|---|
-| 0 | tt | 84.2 | 324 | 461 | 244 | 57.5 | 9.55 | 1.75 |
-| 1 | tt | 66.3 | 263 | 388 | 190 | 40.1 | 6.70 | 1.25 |
-| 0 | ss_cold | 173 | 502 | 383 | 98.6 | 12.5 | 1.65 | 0.150 |
-| 1 | ss_cold | 132 | 417 | 305 | 67.3 | 8.30 | 1.10 | 0.100 |
-| 0 | ff_hot | 49.0 | 169 | 388 | 362 | 162 | 40.6 | 8.75 |
-| 1 | ff_hot | 39.9 | 137 | 327 | 304 | 126 | 29.4 | 6.40 |
+| 0 | tt | 115 | 382 | 439 | 178 | 32.8 | 5.75 | 1.00 |
+| 1 | tt | 92.3 | 317 | 367 | 139 | 24.1 | 4.30 | 0.750 |
+| 0 | ss_cold | 231 | 535 | 309 | 54.4 | 6.85 | 0.900 | 0.100 |
+| 1 | ss_cold | 183 | 446 | 243 | 39.1 | 5.00 | 0.650 | 0.0500 |
+| 0 | ff_hot | 64.9 | 217 | 412 | 321 | 114 | 24.5 | 5.60 |
+| 1 | ff_hot | 53.3 | 179 | 352 | 267 | 88.7 | 18.6 | 4.30 |
 
 Source: extracted layout, model bench, settled block transients.
 
@@ -177,17 +177,17 @@ Source: extracted layout, model bench, settled block transients.
 
 | Supply current, enabled (mA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| band 0, 0.2 V | 7.16 | 6.92 | 7.47 |
-| band 0, 1.6 V | 7.10 | 6.87 | 7.41 |
-| band 1, 0.2 V | 7.21 | 6.96 | 7.52 |
-| band 1, 1.6 V | 7.16 | 6.92 | 7.47 |
+| band 0, 0.2 V | 8.22 | 7.72 | 8.84 |
+| band 0, 1.6 V | 8.22 | 7.72 | 8.85 |
+| band 1, 0.2 V | 8.20 | 7.70 | 8.82 |
+| band 1, 1.6 V | 8.21 | 7.71 | 8.83 |
 
 With `en` low the reference branch still conducts the bench current. The IP then draws the
 following, read before `en` rises.
 
 | Disabled state | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Supply current beyond the reference branch (uA) | 0.487 | 0.217 | 5.14 |
+| Supply current beyond the reference branch (uA) | 0.501 | 0.231 | 5.16 |
 | Level of `ibias` (V) | 0.653 | 0.381 | 0.966 |
 
 Source: extracted layout, osc bench.
@@ -198,10 +198,10 @@ Start-up is the time from the `en` edge to 90% of the final LO amplitude.
 
 | Start-up (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| band 0, 0.2 V | 12.5 | 17.2 | 10.2 |
-| band 0, 1.6 V | 11.7 | 16.4 | 9.55 |
-| band 1, 0.2 V | 14.2 | 18.3 | 11.3 |
-| band 1, 1.6 V | 13.4 | 17.3 | 10.5 |
+| band 0, 0.2 V | 59.5 | 92.9 | 39.5 |
+| band 0, 1.6 V | 61.1 | 94.8 | 40.7 |
+| band 1, 0.2 V | 63.8 | 100 | 42.1 |
+| band 1, 1.6 V | 64.8 | 101 | 43.0 |
 
 Source: extracted layout, osc bench.
 
@@ -209,49 +209,73 @@ Source: extracted layout, osc bench.
 
 | Differential LO swing (Vpp) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| band 0, 0.2 V | 0.608 | 0.618 | 0.583 |
-| band 0, 1.6 V | 0.630 | 0.641 | 0.603 |
-| band 1, 0.2 V | 0.554 | 0.556 | 0.534 |
-| band 1, 1.6 V | 0.579 | 0.582 | 0.555 |
+| band 0, 0.2 V | 0.602 | 0.593 | 0.588 |
+| band 0, 1.6 V | 0.557 | 0.551 | 0.537 |
+| band 1, 0.2 V | 0.557 | 0.545 | 0.543 |
+| band 1, 1.6 V | 0.523 | 0.516 | 0.503 |
 
 | Tank amplitude, peak, smaller of the two nodes (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| band 0, 0.2 V | 0.432 | 0.383 | 0.481 |
-| band 0, 1.6 V | 0.461 | 0.411 | 0.510 |
-| band 1, 0.2 V | 0.386 | 0.337 | 0.433 |
-| band 1, 1.6 V | 0.413 | 0.363 | 0.460 |
+| band 0, 0.2 V | 0.428 | 0.367 | 0.485 |
+| band 0, 1.6 V | 0.405 | 0.351 | 0.450 |
+| band 1, 0.2 V | 0.388 | 0.330 | 0.440 |
+| band 1, 1.6 V | 0.371 | 0.320 | 0.413 |
 
 | Harmonics of the LO output (dBc) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| second, band 0, 0.2 V | -75.8 | -78.4 | -77.4 |
-| second, band 0, 1.6 V | -74.9 | -76.9 | -78.6 |
-| second, band 1, 0.2 V | -82.3 | -84.8 | -82.9 |
-| second, band 1, 1.6 V | -78.7 | -78.7 | -80.6 |
-| third, band 0, 0.2 V | -42.0 | -42.9 | -41.0 |
-| third, band 0, 1.6 V | -40.8 | -41.8 | -39.9 |
-| third, band 1, 0.2 V | -44.5 | -45.3 | -43.2 |
-| third, band 1, 1.6 V | -43.1 | -44.0 | -41.9 |
+| second, band 0, 0.2 V | -76.4 | -78.3 | -77.8 |
+| second, band 0, 1.6 V | -69.7 | -70.9 | -70.4 |
+| second, band 1, 0.2 V | -83.4 | -86.5 | -83.9 |
+| second, band 1, 1.6 V | -73.3 | -74.3 | -74.0 |
+| third, band 0, 0.2 V | -42.9 | -43.5 | -42.1 |
+| third, band 0, 1.6 V | -43.5 | -43.5 | -43.1 |
+| third, band 1, 0.2 V | -45.4 | -45.7 | -44.6 |
+| third, band 1, 1.6 V | -45.9 | -45.7 | -45.4 |
 
 Source: extracted layout, osc bench.
 
 ### Phase noise
 
-ngspice has no periodic noise analysis, so the phase noise is an estimate. The noise bench
-runs `.noise` of the tank current and applies Leeson's expression with the coil's Q to the
-carrier of a settled transient. The held column is the same core with each
-feedback gate held at its bias through a bench-only choke, which stands in for a core
-without the loop, in the way that the CCNF paper compares its core with a conventional
-one (Section III, Table 1). All figures are at `vtune` 0.9 V in band 0.
+ngspice has no periodic noise analysis, so the phase noise is estimated in two ways. The
+noise bench runs `.noise` of the tank current and applies Leeson's expression with the
+coil's Q to the carrier of a settled transient. The closein bench steps each low-frequency
+noise source of the oscillating circuit, reads the frequency shift per unit of the source,
+and sums the shifts weighted by each source's own density. The held figures are the same
+core with the level node `gl` of each half held at its bias through a bench-only hold,
+which stands in for a core without the loop, in the way that the CCNF paper compares its
+core with a conventional one (Section III, Table 1). All figures are at `vtune` 0.9 V.
+
+![Phase noise against offset](phase_noise.png)
+
+The plot is at tt in band 0. Below the loop's crossover the sensitivity estimate is the one
+that holds, and the Leeson estimate is kept for 1 MHz.
 
 | Phase noise estimate (dBc/Hz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 MHz offset, CCNF | -114.2 | -111.1 | -114.7 |
-| 1 MHz offset, gates held | -116.4 | -116.4 | -116.5 |
-| 10 kHz offset, CCNF | -55.6 | -51.7 | -56.5 |
-| 10 kHz offset, gates held | -59.1 | -59.1 | -59.4 |
+| 1 MHz offset, CCNF | -113.6 | -113.0 | -113.8 |
+| 1 MHz offset, gates held | -111.0 | -111.4 | -110.9 |
+| 10 kHz offset, CCNF | -63.7 | -62.9 | -63.7 |
+| 10 kHz offset, gates held | -53.0 | -53.8 | -52.8 |
 
-Source: extracted layout, noise bench, estimates. The stretch row at 1 MHz is
-missed, and the stretch row at 10 kHz is missed.
+Source: extracted layout, noise bench, band 0, estimates. The stretch row at 1 MHz is
+met, and the stretch row at 10 kHz is missed.
+
+| Sensitivity estimate (dBc/Hz, dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 kHz, band 0, CCNF | -84.9 | -81.0 | -85.4 |
+| 10 kHz, band 0, gates held | -67.4 | -65.6 | -70.4 |
+| 100 kHz, band 0, CCNF | -110.0 | -106.9 | -106.9 |
+| 100 kHz, band 0, gates held | -95.40 | -93.50 | -98.03 |
+| 10 kHz, band 1, CCNF | -85.9 | -82.4 | -86.2 |
+| 10 kHz, band 1, gates held | -70.8 | -68.5 | -74.3 |
+| CCNF benefit at 10 kHz, band 0 | 17.6 | 15.4 | 15.0 |
+| CCNF benefit at 10 kHz, band 1 | 15.1 | 14.0 | 11.9 |
+| Varactor-gate bias below the core, band 0 | 9.68 | 36.7 | -2.06 |
+| Varactor-gate bias below the core, band 1 | 11.4 | 41.3 | 0.0249 |
+
+Source: extracted layout, closein bench, estimates. The row ccnf_closein is
+met, and the row varactor_bias_share is unmet.
+The sources' shares at each corner are tabled in `doc/phase_noise.rst`.
 
 ### CCNF
 
@@ -262,28 +286,29 @@ current noise at 10 kHz with the gates held and with the loop.
 
 | CCNF figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Shift for a current at `s`, gates held (Hz/uA) | 22165 | 12108 | 11211 |
-| Shift for a current at `s`, CCNF (Hz/uA) | -9378 | -17223 | -10876 |
-| Suppression at `s` (dB) | 7.5 | -3.1 | 0.26 |
-| Shift for a current at `t`, gates held (Hz/uA) | 3262 | not judged, see note | 2116 |
-| Shift for a current at `t`, CCNF (Hz/uA) | 502 | not judged, see note | 299 |
-| Suppression at `t` (dB) | 16.3 | not judged, see note | 17.0 |
-| Held-over-CCNF noise ratio at 10 kHz (dB) | 2.0 | 3.0 | 1.0 |
-| Loop phase margin (deg) | 76.7 | 85.5 | 71.6 |
-| Low-frequency loop gain (dB) | 22.7 | 31.0 | 19.4 |
+| Shift for a current at `s`, gates held (Hz/uA) | 2401 | no figure, see note | 2392 |
+| Shift for a current at `s`, CCNF (Hz/uA) | -13119 | no figure, see note | -7841 |
+| Suppression at `s` (dB) | -15 | no figure, see note | -10 |
+| Shift for a current at `t`, gates held (Hz/uA) | 2460 | not judged, see note | 1577 |
+| Shift for a current at `t`, CCNF (Hz/uA) | 481 | not judged, see note | 304 |
+| Suppression at `t` (dB) | 14.2 | not judged, see note | 14.3 |
+| Held-over-CCNF noise ratio at 10 kHz (dB) | 10 | 8.8 | 10 |
+| Loop phase margin (deg) | 75.5 | 83.7 | 72.2 |
+| Low-frequency loop gain (dB) | 21.8 | 32.1 | 18.7 |
 
 Notes printed by the ccnf bench:
 
-- ss_cold: tail site not judged, site t: held shift below 8 x resolution (3425 against 579.4 Hz/uA)
+- ss_cold: tail site not judged, site t: held shift below 8 x resolution (3569 against 643.5 Hz/uA)
+- ss_cold: the bench stopped: site s: held shift below 8 x resolution (-3533 against 631.4 Hz/uA)
 
 Source: extracted layout, ccnf, noise and loop benches. The suppression row at `s` is
-unmet, the row over the mismatch samples is
-met, and the noise ratio row is unmet.
+not measured, the row over the mismatch samples is
+not measured, and the noise ratio row is met.
 
 | Negative conductance over tank loss | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Whole IP, worst of both bands and `vtune` ends | 3.04 | 2.96 | 3.11 |
-| Core alone with estimated loads | 3.05 | 2.98 | 3.11 |
+| Whole IP, worst of both bands and `vtune` ends | 2.87 | 2.87 | 2.82 |
+| Core alone with estimated loads | 2.99 | 3.02 | 2.92 |
 
 Source: extracted layout, negres bench, and extracted layout of `tetlo_core`, core bench.
 
@@ -293,30 +318,30 @@ The thin-oxide devices are held to 1.98 V, the 1.8 V rating plus 10%.
 
 | Largest voltage (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| M1 drain-gate, band 0, 0.2 V | 1.41 | 1.14 | 1.70 |
-| M1 drain-gate, band 0, 1.6 V | 1.47 | 1.21 | 1.76 |
-| M1 drain-gate, band 1, 0.2 V | 1.27 | 0.979 | 1.55 |
-| M1 drain-gate, band 1, 1.6 V | 1.33 | 1.04 | 1.62 |
-| M1 drain-source, band 0, 0.2 V | 1.54 | 1.41 | 1.68 |
-| M1 drain-source, band 0, 1.6 V | 1.57 | 1.44 | 1.71 |
-| M1 drain-source, band 1, 0.2 V | 1.50 | 1.37 | 1.64 |
-| M1 drain-source, band 1, 1.6 V | 1.53 | 1.39 | 1.66 |
-| Varactor oxide, worst of both bands and ends | 1.60 | 1.60 | 1.64 |
+| M1 drain-gate, band 0, 0.2 V | 1.35 | 1.04 | 1.65 |
+| M1 drain-gate, band 0, 1.6 V | 1.29 | 0.996 | 1.57 |
+| M1 drain-gate, band 1, 0.2 V | 1.24 | 0.934 | 1.54 |
+| M1 drain-gate, band 1, 1.6 V | 1.20 | 0.910 | 1.47 |
+| M1 drain-source, band 0, 0.2 V | 1.57 | 1.46 | 1.71 |
+| M1 drain-source, band 0, 1.6 V | 1.58 | 1.45 | 1.71 |
+| M1 drain-source, band 1, 0.2 V | 1.56 | 1.43 | 1.69 |
+| M1 drain-source, band 1, 1.6 V | 1.56 | 1.42 | 1.68 |
+| Varactor oxide, worst of both bands and ends | 1.60 | 1.60 | 1.60 |
 
 The bank plates must not fall far enough below vss to forward-bias the switch junctions.
 
 | Lowest bank plate level (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst of both bands and ends | -0.037 | -0.037 | -0.039 |
+| worst of both bands and ends | -0.036 | -0.032 | -0.039 |
 
 Source: extracted layout, osc bench (M1) and tune bench (varactor and bank).
 
 ### Area
 
-The drawn core `tetlo_core` covers 30155 um2 and
-carries 1423 fF of extracted wiring capacitance.
+The drawn core `tetlo_core` covers 40198 um2 and
+carries 1662 fF of extracted wiring capacitance.
 Its DRC reads "pass: no violation" and its LVS reads
-"pass: 33 devices and 7 ports match". The bias and the buffer are not drawn.
+"pass: 37 devices and 7 ports match". The bias and the buffer are not drawn.
 
 Source: extracted layout, the `tetlo_core` configuration.
 
@@ -328,24 +353,24 @@ read once by AC analysis at the operating point and once from the settled block 
 
 | Band end | Model (GHz) | Transistors (GHz) | Core C, AC (fF) | Core C, transient (fF) |
 |---|---|---|---|---|
-| band 0, 0.2 V | 2.389 | 2.389 | 925.5 | 1048 |
-| band 0, 1.6 V | 2.625 | 2.625 | 756.8 | 860.7 |
-| band 1, 0.2 V | 2.246 | 2.246 | 1059 | 1191 |
-| band 1, 1.6 V | 2.437 | 2.437 | 888.1 | 1005 |
+| band 0, 0.2 V | 2.387 | 2.388 | 945.4 | 1050 |
+| band 0, 1.6 V | 2.617 | 2.618 | 780.7 | 865.9 |
+| band 1, 0.2 V | 2.246 | 2.248 | 1077 | 1190 |
+| band 1, 1.6 V | 2.435 | 2.436 | 911.9 | 1007 |
 
-The worst of the four band ends differs by 0.018% from the
+The worst of the four band ends differs by 0.055% from the
 transistors, and the model agreement row is met. Linear
-interpolation between the tuning points adds an estimated 0.24% at
+interpolation between the tuning points adds an estimated 0.28% at
 most.
 
 | Model figure at tt | band 0, 0.2 V | band 0, 1.6 V | band 1, 0.2 V | band 1, 1.6 V |
 |---|---|---|---|---|
-| Settled differential tank amplitude, peak (V) | 0.864 | 0.921 | 0.771 | 0.824 |
-| Block start-up (ns) | 13.3 | 12.1 | 14.0 | 13.1 |
-| Supply sensitivity (MHz/V) | -12.0 | 23.1 | -11.5 | 15.8 |
-| Temperature sensitivity (kHz/C) | -135 | -173 | -123 | -150 |
+| Settled differential tank amplitude, peak (V) | 0.859 | 0.811 | 0.778 | 0.744 |
+| Block start-up (ns) | 58.0 | 59.5 | 62.1 | 63.1 |
+| Supply sensitivity (MHz/V) | -18.1 | 21.4 | -15.6 | 15.8 |
+| Temperature sensitivity (kHz/C) | -97.0 | -122 | -94.7 | -117 |
 
-The LO amplitude is 0.350 of the tank amplitude (buffer block run).
+The LO amplitude is 0.352 of the tank amplitude (buffer block run).
 
 Source: model bench at tt. The model and transistor frequencies are from the model and from
 the extracted layout. The capacitances, amplitudes and start-up are from block runs of the
@@ -361,27 +386,30 @@ missed. A binding row that fails is printed as unmet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| osc_typical | at least 2.3, at most 2.7 GHz | 2.595 GHz | 2.595 GHz at tt | met |
-| osc_corners | at least 2, at most 3 GHz | 2.246 to 2.625 GHz | 2.167 GHz at ss_cold band=1 vtune=0.2 | met |
-| band_bottom | at most 2.38 GHz | 2.246 GHz | 2.334 GHz at ff_hot | met |
-| band_top | at least 2.5 GHz | 2.625 GHz | 2.547 GHz at ss_cold | met |
-| band_overlap | at least 10 MHz | 48.02 MHz | 37.01 MHz at ss_cold | met |
-| ccnf_suppression | at least 6 dB | 7.471 dB | -3.061 dB at ss_cold | unmet |
-| ccnf_suppression_mismatch | at least 6 dB | 6.929 to 7.802 dB, 10 samples | 6.929 dB at tt sample 2 | met |
-| ccnf_phase_margin | at least 45 deg | 76.69 deg | 71.58 deg at ff_hot | met |
-| negative_resistance | at least 2 | 3.040 | 2.955 at ss_cold | met |
-| startup | at most 150 ns | 11.74 to 14.20 ns | 18.31 ns at ss_cold band=1 vtune=0.2 | met |
-| swing | at least 0.3 V | 0.5541 to 0.6299 V | 0.5337 V at ff_hot band=1 vtune=0.2 | met |
-| second_harmonic | at most -20 dBc | -82.35 to -74.92 dBc | -74.92 dBc at tt band=0 vtune=1.6 | met |
-| second_harmonic_mismatch | at most -20 dBc | -67.61 to -53.19 dBc, 10 samples | -53.19 dBc at tt sample 7 | met |
-| third_harmonic | at most -20 dBc | -44.55 to -40.82 dBc | -39.87 dBc at ff_hot band=0 vtune=1.6 | met |
-| supply_current | at most 16 mA | 7.100 to 7.211 mA | 7.211 mA at tt band=1 vtune=0.2 | met |
-| model_agreement | at most 1 % | 0.01774 % | 0.01774 % at tt | met |
-| phase_noise_1mhz | at most -112 dBc/Hz | -114.2 dBc/Hz | -111.1 dBc/Hz at ss_cold | missed (stretch) |
-| phase_noise_10khz | at most -70 dBc/Hz | -55.62 dBc/Hz | -51.69 dBc/Hz at ss_cold | missed (stretch) |
+| osc_typical | at least 2.3, at most 2.7 GHz | 2.601 GHz | 2.601 GHz at tt | met |
+| osc_corners | at least 2, at most 3 GHz | 2.248 to 2.618 GHz | 2.171 GHz at ss_cold band=1 vtune=0.2 | met |
+| band_bottom | at most 2.38 GHz | 2.248 GHz | 2.336 GHz at ff_hot | met |
+| band_top | at least 2.5 GHz | 2.618 GHz | 2.542 GHz at ss_cold | met |
+| band_overlap | at least 10 MHz | 47.92 MHz | 34.87 MHz at ss_cold | met |
+| ccnf_suppression | at least 6 dB | not measured | not measured | not measured |
+| ccnf_suppression_mismatch | at least 6 dB | not measured | not measured | not measured |
+| ccnf_phase_margin | at least 45 deg | 75.52 deg | 72.19 deg at ff_hot | met |
+| negative_resistance | at least 2 | 2.868 | 2.820 at ff_hot | met |
+| startup | at most 150 ns | 59.51 to 64.83 ns | 101.0 ns at ss_cold band=1 vtune=1.6 | met |
+| swing | at least 0.3 V | 0.5227 to 0.6021 V | 0.5026 V at ff_hot band=1 vtune=1.6 | met |
+| second_harmonic | at most -20 dBc | -83.41 to -69.69 dBc | -69.69 dBc at tt band=0 vtune=1.6 | met |
+| second_harmonic_mismatch | at most -20 dBc | -69.76 to -50.51 dBc, 10 samples | -50.52 dBc at tt sample 10 | met |
+| third_harmonic | at most -20 dBc | -45.94 to -42.88 dBc | -42.14 dBc at ff_hot band=0 vtune=0.2 | met |
+| supply_current | at most 16 mA | 8.203 to 8.223 mA | 8.223 mA at tt band=0 vtune=1.6 | met |
+| model_agreement | at most 1 % | 0.05533 % | 0.05533 % at tt | met |
+| phase_noise_1mhz | at most -112 dBc/Hz | -113.6 dBc/Hz | -113.0 dBc/Hz at ss_cold | met (stretch) |
+| phase_noise_10khz | at most -70 dBc/Hz | -63.75 dBc/Hz | -62.89 dBc/Hz at ss_cold | missed (stretch) |
 | ibias_off | at least 0.3 V | 0.6531 V | 0.3812 V at ss_cold | met |
-| idd_off | at most 10 uA | 0.4870 uA | 5.138 uA at ff_hot | met |
-| m1_drain_gate | at most 1.98 V | 1.269 to 1.474 V | 1.763 V at ff_hot band=0 vtune=1.6 | met |
-| model_agreement_corners | at most 1 % | 0.01774 % | 0.2429 % at ff_hot | met (stretch) |
-| ccnf_noise | at least 6 dB | 1.983 dB | 1.043 dB at ff_hot | unmet |
-| core_negative_resistance (tetlo_core) | at least 2 | 3.051 | 2.979 at ss_cold | met |
+| idd_off | at most 10 uA | 0.5007 uA | 5.162 uA at ff_hot | met |
+| m1_drain_gate | at most 1.98 V | 1.202 to 1.350 V | 1.652 V at ff_hot band=0 vtune=0.2 | met |
+| model_agreement_corners | at most 1 % | 0.05533 % | 0.2388 % at ff_hot | met (stretch) |
+| ccnf_noise | at least 6 dB | 9.958 dB | 8.797 dB at ss_cold | met |
+| ccnf_hold | at most 1 % | 0.05886 % | 0.1020 % at ff_hot | met |
+| ccnf_closein | at least 6 dB | 15.07 to 17.57 dB | 11.90 dB at ff_hot band=1 vtune=0.9 | met |
+| varactor_bias_share | at least 6 dB | 9.679 to 11.37 dB | -2.065 dB at ff_hot band=0 vtune=0.9 | unmet |
+| core_negative_resistance (tetlo_core) | at least 2 | 2.991 | 2.922 at ff_hot | met |
