@@ -37,7 +37,9 @@ vhold_n hold_n 0 {vhold_n}
 
 .save v(tank_p) v(tank_n) v(inj) v(xdut.xcore.s_p) v(xdut.xcore.t_p) v(xdut.xcore.g_p)
 + v(xdut.xcore.s_n) v(xdut.xcore.t_n) v(xdut.xcore.g_n) v(xdut.xcore.gl_p) v(xdut.xcore.gl_n)
-.tran 2p 460n
+* 5 ps steps give the shifts of 2 ps within 0.5% at tt and ss_cold in under half the cpu time.
+* At ff_hot, where the held shift nearly cancels, they read it 8% higher.
+.tran 5p 460n
 
 .control
 foreach k 1 2

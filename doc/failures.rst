@@ -362,3 +362,18 @@ noise moves each varactor as vtune does, so only a lower resistance helps. The b
 0.43 kohm at the same tap (attempts in doc/attempts.rst), for 1.2 mA of supply current and
 1.6 dB at 1 MHz at tt. At ff_hot the varactor's C-V step lies nearer vtune 0.9 V and the bias
 still leads (row varactor_bias_share, pending).
+
+CI over its time
+----------------
+
+The first CI run of the slow loop (``.ci/run`` on a clean clone of commit 7591bd2) took 23.0
+minutes against 20. Its sign-off kept all 8 cores busy for 17.7 minutes, and the ccnf
+bench's 13 runs at a 2 ps step took 3284 s of the 7046 s of run time, the closein bench's 6
+runs 1402 s on two threads each. The ccnf deck now steps at 5 ps, as the closein deck does,
+and a run takes 95 s against about 250 s (``signoff sim signoff/tetlo.toml ccnf --corner C
+--samples 0`` on a scratch copy, against the CI run). At tt and ss_cold the shifts at ``s``
+moved by under 0.5% (held 2389.5 against 2401.3 Hz/uA, CCNF -13094 against -13119 Hz/uA at
+tt; held -3519 against -3533 Hz/uA at ss_cold). At ff_hot, where the held shift is a small
+difference of large amplitude and capacitance terms, it moved from 2392 to 2595 Hz/uA, 3.4
+times the run's resolution, and the row from -10.3 to -9.4 dB. That row is out of reach in
+the lock, and the step's error stays far inside its distance from the limit.
