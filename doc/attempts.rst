@@ -145,17 +145,17 @@ Same, 100 ohm at gl                +8.3 dB                 not run
 Same, 1 mohm at gl                 +10.3 dB                not run
 Present core (0.43 kohm varactor   -16.2 dB at ss_cold     not run
 bias), 100 ohm at gl
-Present core, 1 mohm at gl         -14.7 (no figure,       -12.4 to -16.8 dB, no
-                                   -10.3) dB               figure for sample 2
+Present core, 1 mohm at gl         -14.8 (no figure,       -12.3 to -16.6 dB, no
+                                   -9.4) dB                figure for sample 2
 =================================  ======================  ========================
 
 Runs: the second and third lines are ``signoff sim signoff/tetlo.toml ccnf --corner tt`` on
 the extracted core and on scratch copies of it, the last the CI run on a clean clone of
-commit 7591bd2. The CCNF shift at ``s`` moved from -6.2 to -13.1 kHz/uA at tt when the
+commit f71bdb2, whose ccnf deck steps at 5 ps instead of 2. The CCNF shift at ``s`` moved from -6.2 to -13.1 kHz/uA at tt when the
 varactor-gate bias was lowered, and the held shift from 20.4 to 2.4 kHz/uA. The held shift is
 a sum of amplitude and capacitance terms that pull against each other, and with no loop
 gain left in the held core it lies near zero at tt and under eight times its resolution at
-ss_cold (-3533 against 631 Hz/uA) and in mismatch sample 2 (1756 against 227 Hz/uA), where
+ss_cold (-3519 against 629 Hz/uA) and in mismatch sample 2 (1749 against 225 Hz/uA), where
 the bench gives no figure. The mismatch row is therefore unmet and pending, with these
 figures and the analysis above.
 
@@ -205,7 +205,7 @@ long M3 (300/2 um, 25 times M1's gate area) no longer sits inside a loop that cr
 near the carrier's sidebands. The amplitude was re-balanced with Cf 1.17 pF, C2 5/5 um and
 Rr 305 ohm. With the clean hold on ``gl`` the row reads 9.96, 8.80 and 10.06 dB at tt,
 ss_cold and ff_hot, with phase margins of 75.5, 83.7 and 72.2 deg, in the CI run on a clean
-clone of commit 7591bd2. The row is met and has left ``signoff/pending``.
+clone of commit f71bdb2. The row is met and has left ``signoff/pending``.
 
 varactor_bias_share
 -------------------

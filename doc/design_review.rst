@@ -16,7 +16,7 @@ entry names another run, and they were not read again on the present core. ``R-c
 the crossing run of ``doc/crossings.rst`` on the same commit. ``R-model`` is the whole
 sign-off run on commit f1d5986, which adds the model bench and the fault coupling_width; R10
 names it. Results of R12, R13 and R18 to R30 are from the present core in ``R-ci``, the CI
-run (``.ci/run``) on a clean clone of commit 7591bd2, and from the runs that
+run (``.ci/run``) on a clean clone of commit f71bdb2, and from the runs that
 doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
 
 .. list-table::
@@ -176,7 +176,7 @@ doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
      - ccnf at every corner and over ten mismatch samples; attempts 2 and 3 on scratch copies.
      - Before the slow loop +7.5 dB at tt, -3.1 dB at ss_cold, +0.3 dB at ff_hot and +6.9 to
        +7.8 dB over the ten samples (R-full, old hold). On the present core with the clean
-       hold -14.7 dB at tt, -10.3 dB at ff_hot and no figure at ss_cold, and -12.4 to -16.8
+       hold -14.8 dB at tt, -9.4 dB at ff_hot and no figure at ss_cold, and -12.3 to -16.6
        dB over nine samples with no figure for the tenth (R-ci). Both rows are unmet and
        pending; the main row is out of reach in the lock.
    * - R13

@@ -376,4 +376,5 @@ moved by under 0.5% (held 2389.5 against 2401.3 Hz/uA, CCNF -13094 against -1311
 tt; held -3519 against -3533 Hz/uA at ss_cold). At ff_hot, where the held shift is a small
 difference of large amplitude and capacitance terms, it moved from 2392 to 2595 Hz/uA, 3.4
 times the run's resolution, and the row from -10.3 to -9.4 dB. That row is out of reach in
-the lock, and the step's error stays far inside its distance from the limit.
+the lock, and the step's error stays far inside its distance from the limit. The CI run on
+a clean clone of commit f71bdb2, with the 5 ps step, took 17.5 minutes.

@@ -47,7 +47,7 @@ Sources at the three corners
 ----------------------------
 
 Shares of the 10 kHz sum in band 0 at vtune 0.9 V, with the loop free (CCNF) and with the
-level nodes held, from the closein runs of the CI run on a clean clone of commit 7591bd2
+level nodes held, from the closein runs of the CI run on a clean clone of commit f71bdb2
 (``.ci/run``, the same figures as ``signoff sim signoff/tetlo.toml closein --corner C``).
 
 ==================  =======  =======  =======  =======  =======  =======
@@ -79,8 +79,9 @@ against 33 kHz/uA at tt and 2.8 kHz/uA at ss_cold, and the varactor-gate bias le
 (row varactor_bias_share, pending). The gate load's held shift at ss_cold lies under the
 run's resolution and is floored there.
 
-At the peak VCO gain (``make closein-peak``, tt, vtune 0.7 V, run on the working tree of
-commit 7591bd2) the sum is -82.4 dBc/Hz at 10 kHz in band 0 and -83.6 in band 1 with the
+At the peak VCO gain (tt, vtune 0.7 V, ``signoff sim signoff/tetlo.toml closein --corner tt
+--at vtune=0.7`` as ``make closein-peak`` runs it, on the working tree then committed as
+7591bd2) the sum is -82.4 dBc/Hz at 10 kHz in band 0 and -83.6 in band 1 with the
 loop free, with 59% and 54% on the varactor-gate bias, and the CCNF benefit is 15.1 and 13.0
 dB.
 

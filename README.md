@@ -30,7 +30,7 @@ same corner. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table is the one that `make datasheet` wrote for `doc/datasheet.md` from the CI run
-(`.ci/run`) on commit 7591bd2, in a clean clone with an empty HOME, and it holds the same
+(`.ci/run`) on commit f71bdb2, in a clean clone with an empty HOME, and it holds the same
 figures as the datasheet's Specification rows. Every row of the whole circuit is simulated
 on the drawn core, extracted by Magic with its parallel fingers merged, with the
 schematics of the bias and the buffer. The verdict of that run is SIGNOFF OPEN for
@@ -76,10 +76,10 @@ The CCNF figure is the frequency shift per uA injected at the switching-device s
 current at `s` reaches the loop's sensing resistor exactly as the channel current does, so
 a loop that samples the source current cannot hold the channel against it to first order.
 The row is out of reach in the lock and stays on `signoff/pending`. On the present core it
-reads -14.7 dB at tt and -10.3 dB at ff_hot, and at ss_cold, as in one of the ten mismatch
+reads -14.8 dB at tt and -9.4 dB at ff_hot, and at ss_cold, as in one of the ten mismatch
 samples, the held shift lies under eight times its resolution, so the bench stops without a
 figure and signoff reports the row as not measured. Over the other nine samples it reads
--12.4 to -16.8 dB. Before the slow loop and the clean hold it read +7.5 dB at tt and +6.9 to
+-12.3 to -16.6 dB. Before the slow loop and the clean hold it read +7.5 dB at tt and +6.9 to
 +7.8 dB over the samples, with a hold that left the held core a loop gain near 0.6.
 
 What the loop is for holds: the low-frequency current noise into the tank is 8.8 to 10.1 dB
@@ -99,11 +99,11 @@ circuit, both at tt: 0.055%. The same comparison at ss_cold and ff_hot reads at 
 
 The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS in the same run):
 zero DRC errors in Magic and KLayout, an LVS match, and an area of 40,198 um2. The whole
-`.ci/run` took 23.0 minutes of wall time on 8 cores, 3 minutes over the 20 that the close-in
-work allows: 303 tests passed and 0 failed, SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23
-rows, the three others on `signoff/pending`, both faults caught) and SIGNOFF PASS for
-`signoff/tetlo_core.toml`. The benches' own time is mostly the ccnf bench (13 runs of about
-4 minutes, both sites) and the closein bench (6 runs of about 4 minutes on two threads).
+`.ci/run` took 17.5 minutes (1047 s) of wall time on 8 cores: 305 tests passed and 0 failed,
+SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23 rows, the three others on
+`signoff/pending`, both faults caught) and SIGNOFF PASS for `signoff/tetlo_core.toml`. The
+CI run before it, on commit 7591bd2, took 23.0 minutes with the ccnf deck at a 2 ps step
+(`doc/failures.rst`). Commits after f71bdb2 change only documents and the datasheet.
 
 ## Pins
 

@@ -104,7 +104,7 @@ The benches run at three corners.
 
 The figures below come from this run:
 
-> .ci/run on commit 7591bd2, in a clean clone with an empty HOME
+> .ci/run on commit f71bdb2, in a clean clone with an empty HOME
 
 Each table names the bench that printed it and the netlist it was taken from. Figures
 marked as extracted layout are simulated on the extracted layout of tetlo_core with the schematics of tetlo_bias and tetlo_buffer. Figures marked as model come
@@ -286,20 +286,20 @@ current noise at 10 kHz with the gates held and with the loop.
 
 | CCNF figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Shift for a current at `s`, gates held (Hz/uA) | 2401 | no figure, see note | 2392 |
-| Shift for a current at `s`, CCNF (Hz/uA) | -13119 | no figure, see note | -7841 |
-| Suppression at `s` (dB) | -15 | no figure, see note | -10 |
-| Shift for a current at `t`, gates held (Hz/uA) | 2460 | not judged, see note | 1577 |
-| Shift for a current at `t`, CCNF (Hz/uA) | 481 | not judged, see note | 304 |
-| Suppression at `t` (dB) | 14.2 | not judged, see note | 14.3 |
+| Shift for a current at `s`, gates held (Hz/uA) | 2389 | no figure, see note | 2595 |
+| Shift for a current at `s`, CCNF (Hz/uA) | -13094 | no figure, see note | -7682 |
+| Suppression at `s` (dB) | -15 | no figure, see note | -9.4 |
+| Shift for a current at `t`, gates held (Hz/uA) | 2451 | not judged, see note | 1590 |
+| Shift for a current at `t`, CCNF (Hz/uA) | 480 | not judged, see note | 313 |
+| Suppression at `t` (dB) | 14.2 | not judged, see note | 14.1 |
 | Held-over-CCNF noise ratio at 10 kHz (dB) | 10 | 8.8 | 10 |
 | Loop phase margin (deg) | 75.5 | 83.7 | 72.2 |
 | Low-frequency loop gain (dB) | 21.8 | 32.1 | 18.7 |
 
 Notes printed by the ccnf bench:
 
-- ss_cold: tail site not judged, site t: held shift below 8 x resolution (3569 against 643.5 Hz/uA)
-- ss_cold: the bench stopped: site s: held shift below 8 x resolution (-3533 against 631.4 Hz/uA)
+- ss_cold: tail site not judged, site t: held shift below 8 x resolution (3560 against 628.9 Hz/uA)
+- ss_cold: the bench stopped: site s: held shift below 8 x resolution (-3519 against 629.3 Hz/uA)
 
 Source: extracted layout, ccnf, noise and loop benches. The suppression row at `s` is
 not measured, the row over the mismatch samples is
