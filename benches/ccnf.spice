@@ -83,7 +83,7 @@ foreach k 1 2
   if moved < 5m
     echo "hold ok"
   else
-    echo "error: the choke hold moved the gate bias"
+    echo "error: the hold moved the level node"
     quit 1
   end
   set rawfile = "ccnf_{$site}_held.raw"

@@ -286,7 +286,7 @@ doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
      - critical
      - Belongs to the band-select calibration, which is not built.
      - None yet.
-     - Open with the calibration.
+     - Open with the calibration, and listed on signoff/pending.
    * - R23
      - The per-generator figures of ``.noise`` are output-referred and credit CCNF with gain
        that does not exist when used as source densities.

@@ -313,6 +313,9 @@ Bench faults of the close-in work
   ngspice stopped on the loose line.
 - signoff empties its run folders on each run, so the first noise raw files of the corner
   comparison were lost; they were copied out after each later run.
+- The datasheet first took any ``word: text`` line of a post log as the reason a run stopped,
+  so a stray line such as a warning no longer failed the parse. It now takes only a line under
+  the bench's own name (``ccnf: ...``), and a test holds a stray one to failing.
 
 Slow-loop layout
 ----------------

@@ -57,6 +57,11 @@ proc replace_core {text core} {
     join $result \n
 }
 
+# a threshold step sits on m1's gate and on m3's, which is s
+proc stepped_gate {found half name} {
+    dict get $found $half [expr {$name eq "m1" ? "gate" : "source"}]
+}
+
 proc half_nets {found half} {
     set nets [dict get $found $half]
     dict create tank [dict get $nets tank] gate [dict get $nets gate] source [dict get $nets source] \
@@ -96,7 +101,7 @@ proc alone {elements found voltages} {
                 lappend lines [closein::Line $element]
             }
             set drain [dict get $nets $sense]
-            set gate [expr {$name eq "m1" ? [dict get $nets gate] : [dict get $nets source]}]
+            set gate [stepped_gate $found $half $name]
             dict for {net level} $held {
                 if {$net eq $drain} {
                     lappend lines "v${group}_$net ${group}_${net}_supply 0 dc $level" \
@@ -152,9 +157,7 @@ proc main {} {
     set temperature [expr {[meas::setting SIGNOFF_TEMP] + 273.15}]
 
     # the row's at sets band and vtune, and the header carries them to the decks
-    set channel [open $header r]
-    set cards [read $channel]
-    close $channel
+    set cards [netcheck::read $header]
     foreach name {band vtune} figure {band_used vtune_used_v} {
         set value [meas::setting SIGNOFF_[string toupper $name]]
         if {![regexp -line "^\\.param $name=(\\S+)\\s*\$" $cards -> card] || $card != $value} {
@@ -164,9 +167,7 @@ proc main {} {
     }
 
     # sources found by their nets
-    set channel [open [meas::setting SIGNOFF_NETLIST] r]
-    set text [read $channel]
-    close $channel
+    set text [netcheck::read [meas::setting SIGNOFF_NETLIST]]
     set subckts [closein::parse $text]
     set ports [dict get $subckts tetlo_core ports]
     set elements [closein::flatten $subckts tetlo_core]
@@ -192,8 +193,7 @@ proc main {} {
         foreach half {p n} {
             set nets [half_nets $found $half]
             if {$kind eq "threshold"} {
-                set gate [dict get $nets [expr {$name eq "m1" ? "gate" : "source"}]]
-                dict set halves $half [list $gate [dict get $found $half $name]]
+                dict set halves $half [list [stepped_gate $found $half $name] [dict get $found $half $name]]
             } else {
                 dict set halves $half [lmap net $into {dict get $nets $net}]
             }
@@ -260,7 +260,7 @@ proc main {} {
                         continue
                     }
                     set values [lmap half {p n} {
-                        expr {4.0 * $closein::boltzmann * $temperature * [dict get $conductances $name $half]}
+                        expr {4.0 * $noise::boltzmann * $temperature * [dict get $conductances $name $half]}
                     }]
                 }
                 rail {
@@ -292,8 +292,7 @@ proc main {} {
         v(vdd_en) v(vdd_en_bias)]
     foreach half {p n} {
         foreach name {m1 m3} {
-            set gate [expr {$name eq "m1" ? [dict get $found $half gate] : [dict get $found $half source]}]
-            foreach probe [list v([top $gate]) v([top closein_${name}_$half])] {
+            foreach probe [list v([top [stepped_gate $found $half $name]]) v([top closein_${name}_$half])] {
                 if {$probe ni $probes} {
                     lappend probes $probe
                 }
@@ -326,7 +325,7 @@ proc main {} {
         }
         foreach half {p n} {
             foreach name {m1 m3} {
-                set gate [expr {$name eq "m1" ? [dict get $found $half gate] : [dict get $found $half source]}]
+                set gate [stepped_gate $found $half $name]
                 closein::applied $t [wave::diff [dict get $vector v([top $gate])] \
                     [dict get $vector v([top closein_${name}_$half])]] $segments $name
             }

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] noise_analysis.tcl]
 source [file join [file dirname [info script]] .. scripts check_netlist.tcl]
 
 namespace eval closein {
-    variable boltzmann 1.380649e-23
     variable halves {p n}
 }
 

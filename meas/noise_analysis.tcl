@@ -1,12 +1,13 @@
 source [file join [file dirname [info script]] wave.tcl]
 
-namespace eval noise {}
+namespace eval noise {
+    variable boltzmann 1.380649e-23
+}
 
 # leeson estimate in dBc/Hz
 
 proc noise::leeson {offset f0 ql power factor corner {temperature 300.0}} {
-    set k 1.380649e-23
-    expr {10.0 * log10(2.0 * $factor * $k * $temperature / $power
+    expr {10.0 * log10(2.0 * $factor * $noise::boltzmann * $temperature / $power
         * (1.0 + ($f0 / (2.0 * $ql * $offset)) ** 2)
         * (1.0 + $corner / $offset))}
 }
@@ -161,7 +162,7 @@ proc noise::spectrum {freqs onoise f0 gll {temperature 300.0}} {
     }
     set white [expr {max([dict get $fit floor], [tcl::mathop::+ {*}$excess] / [llength $excess])}]
 
-    set thermal [expr {1.0 + $carrier / (4.0 * 1.380649e-23 * $temperature * $gll)}]
+    set thermal [expr {1.0 + $carrier / (4.0 * $noise::boltzmann * $temperature * $gll)}]
     dict create s_10k $s_10k \
         corner [expr {($amplitude / $carrier) ** (1.0 / $exponent)}] exponent $exponent \
         white $white carrier $carrier thermal $thermal \

@@ -78,8 +78,9 @@ proc sheet::config {name} {
     return $dir
 }
 
-# figures and notes that one run printed, "name = value" and "note: ..." lines
-proc sheet::log {path {strict 1}} {
+# figures and notes that one run printed, "name = value" and "note: ..." lines, and in a post
+# log the bench's own "BENCH: reason" line when it stopped
+proc sheet::log {path {strict 1} {bench {}}} {
     set figures {}
     set notes {}
     set stops {}
@@ -92,8 +93,8 @@ proc sheet::log {path {strict 1}} {
         }
         if {[regexp {^note: (.*)$} $line -> note]} {
             lappend notes $note
-        } elseif {$strict && [regexp {^[a-z_]+: (.+)$} $line -> message]} {
-            lappend stops $message
+        } elseif {$strict && $bench ne {} && [string match "$bench: ?*" $line]} {
+            lappend stops [string range $line [string length "$bench: "] end]
         } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_.]*) = (\S+)$} $line -> name value]} {
             if {[catch {sheet::number $value}]} {
                 error "$path:$number: unreadable figure \"$line\""
@@ -120,7 +121,7 @@ proc sheet::run {bench run} {
         error "missing run folder $dir"
     }
     if {[file exists [file join $dir post.log]]} {
-        set result [sheet::log [file join $dir post.log]]
+        set result [sheet::log [file join $dir post.log] 1 $bench]
     } else {
         set result [sheet::log [file join $dir command.log] 0]
     }

@@ -141,6 +141,13 @@ test datasheet-log-unparsed {a stray line in a post log fails} -body {
 } -cleanup {file delete -force $dir} -returnCodes error \
     -match glob -result {*/post.log:2: unparsed line "idd_ma 7.16"}
 
+test datasheet-log-stray-reason {a reason line under another name than the bench's fails} -body {
+    set dir [altered tetlo/spec/ccnf/ss_cold/post.log {"suppression_s_db = -3.06111"
+        "suppression_s_db = -3.06111\nwarning: the hold moved"}]
+    sheet::expand "{{corners ccnf - suppression_s_db 3}}"
+} -cleanup {file delete -force $dir} -returnCodes error \
+    -match glob -result {*/post.log:3: unparsed line "warning: the hold moved"}
+
 test datasheet-log-command {tool output in a command log is passed over, figures are not} -body {
     set dir [altered tetlo/spec/model/tt/command.log {"lo_gain = 0.68" "lo_gain = high"}]
     sheet::expand "{{fig model tt error_pct}}"
