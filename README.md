@@ -103,7 +103,10 @@ zero DRC errors in Magic and KLayout, an LVS match, and an area of 40,198 um2. T
 SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23 rows, the three others on
 `signoff/pending`, both faults caught) and SIGNOFF PASS for `signoff/tetlo_core.toml`. The
 CI run before it, on commit 7591bd2, took 23.0 minutes with the ccnf deck at a 2 ps step
-(`doc/failures.rst`). Commits after f71bdb2 change only documents and the datasheet.
+(`doc/failures.rst`). Commit a2cb6bf then mended the datasheet script and tidied the
+closein and noise measurements without changing a figure: its `.ci/run` on a clean clone
+with an empty HOME took 17.3 minutes (1040 s), 306 tests passed and 0 failed, the same two
+verdicts, and a `spec/values.csv` identical to the run on f71bdb2.
 
 ## Pins
 
