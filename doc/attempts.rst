@@ -10,10 +10,13 @@ ccnf_suppression
 
 The row asks for the frequency shift per uA injected quasi-statically at the switching-device
 sources to lie at least 6 dB below that of the same core with each feedback gate held at
-its bias. The ccnf bench steps a current of +-50 uA into the source node ``s`` of both
-halves, reads the settled frequency on each step, and repeats the staircase with each gate
-held through a bench-only 300 nH choke. ``suppression_db`` is the figure at ``s``. The
-same staircase at the tail node ``t`` is printed beside it and gates nothing.
+its bias, at every corner and over ten fixed-seed mismatch samples at tt
+(``ccnf_suppression_mismatch``). The ccnf bench steps a current of +-50 uA into the source
+node ``s`` of both halves, reads the settled frequency on each step, and repeats the
+staircase with each level node ``gl`` held through the bench hold. ``suppression_db`` is the
+figure at ``s``. The same staircase at the tail node ``t`` is printed beside it and gates
+nothing. Both rows are out of reach in the lock, are still run, and stand printed as unmet
+on ``signoff/pending``.
 
 First-order analysis
 ~~~~~~~~~~~~~~~~~~~~
@@ -38,7 +41,7 @@ against a current at ``s``. Such a loop passes M1's own gate-referred noise
 technique, and the specification names current sampling in the source with feedback to the
 gate. The row is out of reach for this topology to first order.
 
-The measured figures scatter far more than this bound, between -18 and +1.6 dB. The
+The measured figures scatter far more than this bound, between -18 and +10 dB. The
 frequency depends on the tank amplitude and on the bias of the gate and source nodes as
 well as on M1's current, and the loop moves the gate level where the held core does not.
 The bench prints, for each site and mode, the shift per uA of the differential tank
@@ -47,117 +50,38 @@ first-cut core at tt, for example, the tank amplitude moves by -706 uV/uA with C
 against -1539 uV/uA held, so CCNF holds the amplitude better, while the gate level moves by
 +227 against +124 uV/uA and the frequency by -17.9 against -12.0 kHz/uA.
 
-Attempt 1: the first cut
-~~~~~~~~~~~~~~~~~~~~~~~~
+Records
+~~~~~~~
 
-Circuit: M1 300/0.15 um, M3 200/0.5 um, Rr 337 ohm, Rt 12.5 ohm, Cf 0.81 pF, C2
-1.17 pF, Cx 0.66 pF, 20 kohm gate loads. Run: the ccnf bench in
-``signoff run signoff/tetlo.toml`` on a clean clone of commit 0302b26. The phase margin
-of the same core is 75.3 deg at tt (loop bench).
+Each attempt at the row and each mismatch run has its own record, with the circuit, the run,
+the figures as the run kept them and what its records do not keep:
 
-==========  ============  ============  ==========  ===========
-Corner      held (Hz/uA)  CCNF (Hz/uA)  resolution  suppression
-==========  ============  ============  ==========  ===========
-tt          -11954        -17878        212         -3.5 dB
-ss_cold     +9350                                   -0.5 dB
-ff_hot                                              +1.6 dB
-==========  ============  ============  ==========  ===========
+- "ccnf_suppression, attempt 1: the first cut" (-3.5, -0.5 and +1.6 dB at tt, ss_cold
+  and ff_hot)
+- "ccnf_suppression, attempt 2: M3's source on vss" (-13.0, -12.0 and -17.3 dB)
+- "ccnf_suppression, attempt 3: a resistor between M3's drain and the gate" (-6.6, -2.6
+  and -0.6 dB)
+- "ccnf_suppression_mismatch, run 1: the first cut" (-3.3 to -3.8 dB)
+- "ccnf_suppression_mismatch, run 2: the slow loop held through 400 ohm" (+2.1 to +3.6 dB)
+- "ccnf_suppression_mismatch, run 3: the present core through the clean hold" (-12.3 to
+  -16.6 dB over nine samples)
 
-The records of that run keep only the figures above. Over the ten mismatch
-samples at tt the row read -3.3 to -3.8 dB. ``ccnf_noise`` did not exist then.
+The pages lie in ``doc/attempts/``. The figures of both rows moved far more with the held
+reference than with the loop. The core of commit 40129ce, held at the RF gate through
+400 ohm, read +7.5 dB at tt, -3.1 dB at ss_cold and +0.3 dB at ff_hot, and +6.9 to +7.8 dB
+over the samples, because that hold left the held core a loop gain near 0.6. The CCNF shift
+at ``s`` stayed near -6 to -21 kHz/uA in every circuit. With no loop gain left in the held
+core, the held shift is a sum of amplitude and capacitance terms that pull against each
+other, and it lies near zero.
 
-Attempts 2 and 3
-~~~~~~~~~~~~~~~~
+Upper bound
+~~~~~~~~~~~
 
-Both attempts start from the core of commit 38bcfb5 (M1 300/0.15 um, M3 200/0.5 um, Rr
-271 ohm, Rt 12.5 ohm, Cf 1.37 pF, C2 0.72 pF, Cx 0.66 pF, 8.1 kohm gate loads) with a
-tuning network of 416 um varactors behind 1.33 pF, a 0.38 pF bank and no trim (its
-varactor-gate bias resistors halved), on the
-schematic with the capacitances that Magic extracted from the drawn core of that time as
-wire loads. They were run on scratch copies with
-``signoff sim signoff/tetlo.toml ccnf --corner tt,ss_cold,ff_hot --samples 0`` (source
-site only) and ``signoff sim signoff/tetlo.toml noise loop negres --corner
-tt,ss_cold,ff_hot``. The unchanged core, run the same way, is the reference.
-
-Attempt 2 changes what the loop senses. M3's source moves from ``t`` to vss, so the loop
-holds M1's current across the whole source lead (Rr and Rt), and Rr is cut to 258 ohm
-(l = 53.4 um) to keep the sensed drop. Attempt 3 changes how the loop feeds back. A
-5 kohm res_high_po is placed between M3's drain and the gate node, so that M3's drain
-capacitance and its bias-dependent junction leave the gate, which carries the cross drive
-at the carrier.
-
-=========  =======  ============  ============  ================  ===============  ============
-Circuit    Corner   Held (Hz/uA)  CCNF (Hz/uA)  Suppression (dB)  ccnf_noise (dB)  Margin (deg)
-=========  =======  ============  ============  ================  ===============  ============
-reference  tt       1670          -13378        -18.1             -0.8             76
-           ss_cold  -7111         -20728        -9.3              +0.4             83
-           ff_hot   -2210         -13129        -15.5             -1.8             71
-attempt 2  tt       3201          -14331        -13.0             -0.6             not read
-           ss_cold  -5434         -21676        -12.0             +0.4             not read
-           ff_hot   -2090         -15247        -17.3             -1.6             not read
-attempt 3  tt       -6374         -13578        -6.6              -0.7             58
-           ss_cold  -15622        -21161        -2.6              +0.4             71
-           ff_hot   -12263        -13120        -0.6              -1.6             51
-=========  =======  ============  ============  ================  ===============  ============
-
-The resolution of every figure above lay between 57 and 540 Hz/uA, under an eighth of its
-held shift. The loop bench cannot read attempt 2, because it injects at ``t`` and reads
-the drop on Rr, which that loop no longer holds (it reports a loop gain below 1). Neither
-attempt reaches 0 dB at every corner, as the analysis predicts. The CCNF shift stays near
--13 to -21 kHz/uA in every variant, while the held shift changes sign between circuits and
-corners, so the figure is set mostly by the reference.
-
-Present core
-~~~~~~~~~~~~
-
-After the attempts the core was re-sized for the tank's capacitance budget (M1 160/0.15 um,
-Cx 0.73 pF, the rest as in attempts 2 and 3) and is judged on its extraction. Run: the
-ccnf bench in the whole sign-off run on commit 40129ce.
-
-==========  ============  ============  ==========  ===========
-Corner      held (Hz/uA)  CCNF (Hz/uA)  resolution  suppression
-==========  ============  ============  ==========  ===========
-tt          22165         -9378         213         +7.5 dB
-ss_cold     12108         -17223        629         -3.1 dB
-ff_hot      11211         -10876        104         +0.3 dB
-==========  ============  ============  ==========  ===========
-
-Over the ten mismatch samples at tt it reads +6.9 to +7.8 dB, so the mismatch row was met.
-The row itself is met at tt only, because the held shift happens to be large there. The
-CCNF shift is again -9 to -17 kHz/uA. The row stays pending, printed as unmet, with its
-best worst-corner figure -3.1 dB (that core, ss_cold).
-
-Slow loop and clean hold
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The slow loop (see ccnf_noise, attempt 4) and the hold on ``gl`` through 1 mohm change the
-held reference. These are not attempts at this row, whose out_of_reach is in the lock, but
-its figures and those of the mismatch row are recorded with each change.
-
-=================================  ======================  ========================
-Core and hold                      Row at tt (ss_cold,     Mismatch row, ten
-                                   ff_hot)                 samples at tt
-=================================  ======================  ========================
-40129ce, old hold at the RF gate   +7.5 (-3.1, +0.3) dB    +6.9 to +7.8 dB
-Slow loop, first varactor bias,    +3.0 dB                 +2.1 to +3.6 dB
-400 ohm at gl
-Same, 100 ohm at gl                +8.3 dB                 not run
-Same, 1 mohm at gl                 +10.3 dB                not run
-Present core (0.43 kohm varactor   -16.2 dB at ss_cold     not run
-bias), 100 ohm at gl
-Present core, 1 mohm at gl         -14.8 (no figure,       -12.3 to -16.6 dB, no
-                                   -9.4) dB                figure for sample 2
-=================================  ======================  ========================
-
-Runs: the second and third lines are ``signoff sim signoff/tetlo.toml ccnf --corner tt`` on
-the extracted core and on scratch copies of it, the last the CI run on a clean clone of
-commit f71bdb2, whose ccnf deck steps at 5 ps instead of 2. The CCNF shift at ``s`` moved from -6.2 to -13.1 kHz/uA at tt when the
-varactor-gate bias was lowered, and the held shift from 20.4 to 2.4 kHz/uA. The held shift is
-a sum of amplitude and capacitance terms that pull against each other, and with no loop
-gain left in the held core it lies near zero at tt and under eight times its resolution at
-ss_cold (-3519 against 629 Hz/uA) and in mismatch sample 2 (1749 against 225 Hz/uA), where
-the bench gives no figure. The mismatch row is therefore unmet and pending, with these
-figures and the analysis above.
+Where the held shift lies under eight times its resolution it has no figure of its own. If
+the CCNF shift lies above eight times the resolution (the larger of the two runs'), the
+suppression is certainly below 20 log(8 x resolution / |CCNF shift|), and the bench prints
+that bound as ``suppression_db`` with ``upper_bound_s = 1``. A case that neither rule
+decides fails the run.
 
 ccnf_noise
 ----------

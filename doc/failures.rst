@@ -381,3 +381,19 @@ difference of large amplitude and capacitance terms, it moved from 2392 to 2595 
 times the run's resolution, and the row from -10.3 to -9.4 dB. That row is out of reach in
 the lock, and the step's error stays far inside its distance from the limit. The CI run on
 a clean clone of commit f71bdb2, with the 5 ps step, took 17.5 minutes.
+
+First ccnf segment read during start-up
+---------------------------------------
+
+The ccnf bench read each zero level over the second half of its segment. The first segment
+also holds the start-up, 160 ns long, so its window began at 80 ns, and at ss_cold the slow
+loop was still settling there. With CCNF its frequency read 1.75 MHz above the later zero
+levels, which set the resolution at 35 kHz/uA, and with the gates held 31 kHz above them,
+which set it at 629 Hz/uA. The held shift at ``s`` (-3519 Hz/uA) then lay under eight times
+that resolution, and the bench gave no figure at ss_cold nor in any of ten mismatch samples
+run there (``signoff sim signoff/tetlo.toml ccnf --corner ss_cold``). Every segment is now
+read over the same window at its end, half the shortest segment (27.5 ns). The slopes do not
+change, since the zero levels carry no weight in them. Read again from the raw files of
+that run, the resolution at ss_cold is 148 Hz/uA, the held shift is resolved, and the row
+reads -16.5 dB there and -15.8 to -18.4 dB over the ten samples. A tcltest holds a
+staircase whose first segment starts 2 MHz high to its settled zero level.

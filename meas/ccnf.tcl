@@ -40,6 +40,7 @@ meas::run ccnf {
             meas::print resolution_hz_per_ua_$site [dict get $figures resolution]
             meas::print suppression_${site}_db [dict get $figures suppression]
             meas::print bound_$site [dict get $figures bound]
+            meas::print upper_bound_$site [dict get $figures upper]
             if {$site eq "s"} {
                 meas::print suppression_db [dict get $figures suppression]
             }

@@ -57,9 +57,13 @@ proc ccnf::analyse {t p n inj {probes {}}} {
     set zeros {}
     set gated 0
     set means [dict create]
+
+    # every segment is read over the same window at its end, half the shortest segment;
+    # the first segment holds the start-up, which is still settling at its middle at ss_cold
+    set window [pick::min [lmap segment $segments {expr {0.5 * ([lindex $segment 1] - [lindex $segment 0])}}]]
     foreach segment $segments {
         lassign $segment start end level
-        set middle [expr {0.5 * ($start + $end)}]
+        set middle [expr {$end - $window}]
         if {abs($level) <= $tolerance} {
             set level 0.0
             if {!$gated} {
@@ -110,20 +114,28 @@ proc ccnf::analyse {t p n inj {probes {}}} {
         step $step levels $levels freqs $freqs shifts $shifts
 }
 
-# the free shift is floored at the larger of the two runs' resolutions
+# The free shift is floored at the larger of the two runs' resolutions. A held shift under
+# 8 x its resolution has no figure of its own, but where the free shift is resolved beyond that
+# limit the suppression is certainly below 20 log(8 x resolution / free shift), printed as an
+# upper bound; a case that neither rule decides fails.
 proc ccnf::site {held free} {
     set shift [dict get $held slope]
     set limit [dict get $held resolution]
-    if {$shift == 0 || abs($shift) < 8.0 * $limit} {
-        error [format "held shift below 8 x resolution (%.4g against %.4g Hz/uA)" $shift $limit]
-    }
     set resolution [expr {max($limit, [dict get $free resolution])}]
     set residual [dict get $free slope]
+    if {$shift == 0 || abs($shift) < 8.0 * $limit} {
+        if {$resolution > 0 && abs($residual) > 8.0 * $resolution} {
+            return [dict create held $shift ccnf $residual resolution $resolution bound 0 upper 1 \
+                suppression [expr {20.0 * log10(8.0 * $resolution / abs($residual))}]]
+        }
+        error [format "held shift below 8 x resolution (%.4g against %.4g Hz/uA), ccnf shift %.4g Hz/uA not above it" \
+            $shift $limit $residual]
+    }
     set bound [expr {abs($residual) < $resolution}]
     set floor [expr {max(abs($residual), $resolution)}]
     if {$floor == 0} {
         error "ccnf shift and resolution are both zero"
     }
-    dict create held $shift ccnf $residual resolution $resolution bound $bound \
+    dict create held $shift ccnf $residual resolution $resolution bound $bound upper 0 \
         suppression [expr {20.0 * log10(abs($shift) / $floor)}]
 }

@@ -193,17 +193,33 @@ test ccnf-e2e-4 {ccnf probe shifts per site and mode} -body {
     gen::all {*}$checks
 } -result ok
 
-test ccnf-e2e-5 {ccnf held shift under 8 x resolution at t is a note, not a failure} -body {
+test ccnf-e2e-5 {ccnf at t that neither rule decides is a note, not a failure} -body {
     set dir [gen::tempdir]
-    foreach name {t_free s_held s_free} {
+    foreach name {s_held s_free} {
         file copy [file join $first ccnf_$name.raw] $dir
     }
     gen::staircase [file join $dir ccnf_t_held.raw] [gen::steps 2.44e9 5e4] 1
+    gen::staircase [file join $dir ccnf_t_free.raw] [gen::steps 2.44e9 2e3] 2
     set other [gen::bench ccnf $dir]
     file delete -force $dir
     list [dict get $other status] [string match "*note: tail site not judged, site t: held shift below 8 x resolution*" \
         [dict get $other out]] [dict exists $other figures suppression_t_db] [gen::figure $other suppression_db 40.0 0.05]
 } -result {0 1 0 ok}
+
+# held 5e4 under 8 x 1e4, free -1e5 above it: 20 log10(8e4 / 1e5) = -1.938 dB
+test ccnf-e2e-9 {ccnf held shift under 8 x resolution under a large ccnf shift gives the upper bound} -body {
+    set dir [gen::tempdir]
+    foreach name {t_held t_free} {
+        file copy [file join $first ccnf_$name.raw] $dir
+    }
+    gen::staircase [file join $dir ccnf_s_held.raw] [gen::steps 2.44e9 5e4] 3
+    gen::staircase [file join $dir ccnf_s_free.raw] [gen::steps 2.44e9 -1e5] 4
+    set other [gen::bench ccnf $dir]
+    file delete -force $dir
+    gen::all [gen::near [dict get $other status] 0 0] [gen::figure $other suppression_db -1.938 0.05] \
+        [gen::figure $other suppression_s_db -1.938 0.05] [gen::figure $other upper_bound_s 1 0] \
+        [gen::figure $other bound_s 0 0] [gen::figure $other upper_bound_t 0 0]
+} -result ok
 
 test ccnf-e2e-6 {ccnf held shift under 8 x resolution at s fails} -body {
     set dir [gen::tempdir]
