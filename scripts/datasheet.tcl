@@ -6,6 +6,8 @@ namespace eval sheet {
     variable colors {tt #1f4e99 ss_cold #2a9d3a ff_hot #c0392b}
     variable build {}
     variable label {}
+    # figures that a bench may print as a bound, with the 0/1 figure that marks it
+    variable bounds {ccnf.suppression_db upper_bound_s}
     variable cache
     array set cache {}
 }
@@ -246,6 +248,11 @@ proc sheet::key {dict args} {
 
 # row names against their about text, from the configuration and the files it includes
 proc sheet::rows {config} {
+    dict map {about row} [sheet::specs $config] {dict get $row name}
+}
+
+# each row's name, about text and figure; the result is keyed by about text
+proc sheet::specs {config} {
     variable root
     set result {}
     set files [list [file join $root signoff $config.toml]]
@@ -261,10 +268,11 @@ proc sheet::rows {config} {
     foreach text [lreverse $order] {
         foreach block [lrange [split [string map {[[spec]] \x01} $text] \x01] 1 end] {
             if {![regexp -line {^name = "([^"]+)"} $block -> name]
-                    || ![regexp -line {^about = "([^"]+)"} $block -> about]} {
-                error "a spec row without name or about in signoff/$config.toml"
+                    || ![regexp -line {^about = "([^"]+)"} $block -> about]
+                    || ![regexp -line {^figure = "([^"]+)"} $block -> figure]} {
+                error "a spec row without name, about or figure in signoff/$config.toml"
             }
-            dict set result $about $name
+            dict set result $about [dict create name $name about $about figure $figure]
         }
     }
     return $result
@@ -385,16 +393,50 @@ proc sheet::pointtable {kind} {
         "|---|---|[string repeat ---| [llength $heading]]"] $lines
 }
 
+# the run folder of a values.csv place: "tt sample 2" is tt_sample_2
+proc sheet::runname {where} {
+    regsub -all {[ =]} [string trim $where] _
+}
+
+# whether the figure that a run printed for a place is a bound, by the run's own marker
+proc sheet::bounded {figure where} {
+    variable bounds
+    if {![dict exists $bounds $figure]} {
+        return 0
+    }
+    set bench [lindex [split $figure .] 0]
+    set marker [dict get $bounds $figure]
+    set log [sheet::run $bench [sheet::runname $where]]
+    if {![dict exists $log figures $marker]} {
+        error "missing marker $marker in [dict get $log path]"
+    }
+    expr {[dict get $log figures $marker] == 1}
+}
+
+# a row that fails and whose records stand as out of reach, from signoff's report
+proc sheet::reach {config name} {
+    foreach item [sheet::key [sheet::report $config] checks spec items] {
+        if {[dict get $item name] eq $name} {
+            return [expr {[dict exists $item may_stand] && [string is true -strict [dict get $item may_stand]]}]
+        }
+    }
+    return 0
+}
+
 proc sheet::results {} {
     set lines [list "| Row | Limit | tt | Worst corner | Status |" "|---|---|---|---|---|"]
     foreach config {tetlo tetlo_core} {
-        set names [sheet::rows $config]
+        set specs [sheet::specs $config]
         dict for {about row} [sheet::table $config] {
-            if {![dict exists $names $about]} {
+            if {![dict exists $specs $about]} {
                 error "table.md of $config: no row is about \"$about\""
             }
-            set name [dict get $names $about]
+            set name [dict get $specs $about name]
+            set figure [dict get $specs $about figure]
             set status [sheet::status [dict get $row status]]
+            if {$status eq "unmet" && [sheet::reach $config $name]} {
+                set status "unmet, out of reach"
+            }
             set unit [dict get $row unit]
             set suffix [expr {$unit eq {} ? {} : " $unit"}]
             set label [expr {$config eq "tetlo" ? $name : "$name ($config)"}]
@@ -404,21 +446,32 @@ proc sheet::results {} {
             }
             set typical {}
             set samples 0
+            set marked 0
             foreach record [sheet::values $config] {
                 lassign $record what where value
                 if {$what eq $name && [regexp {^tt( |$)} $where]} {
                     lappend typical $value
                     incr samples [string match {tt sample *} $where]
+                    incr marked [sheet::bounded $figure $where]
                 }
             }
             if {[llength $typical] == 0} {
                 error "values.csv of $config holds no tt value of $name"
             }
             set cell [sheet::range $typical 4]$suffix
+            if {$marked && [llength $typical] == 1} {
+                set cell "at most $cell"
+            }
             if {$samples} {
                 append cell ", $samples samples"
             }
+            if {$marked && [llength $typical] > 1} {
+                append cell ", $marked [expr {$marked == 1 ? "an upper bound" : "upper bounds"}]"
+            }
             set worst "[sheet::number [dict get $row worst]]$suffix at [dict get $row where]"
+            if {[sheet::bounded $figure [dict get $row where]]} {
+                set worst "at most $worst"
+            }
             lappend lines "| $label | [dict get $row limit]$suffix | $cell | $worst | $status |"
         }
     }
@@ -427,6 +480,7 @@ proc sheet::results {} {
 
 # placeholders, {{kind arguments}}
 
+# noted is "noted", for a figure that a note may leave out, or the 0/1 figure that marks a bound
 proc sheet::cornercells {bench suffix name digits noted} {
     variable corners
     set cells {}
@@ -434,7 +488,16 @@ proc sheet::cornercells {bench suffix name digits noted} {
         set run [expr {$suffix eq "-" ? $corner : "${corner}_$suffix"}]
         set log [sheet::run $bench $run]
         if {[dict exists $log figures $name]} {
-            lappend cells [sheet::number [dict get $log figures $name] $digits]
+            set cell [sheet::number [dict get $log figures $name] $digits]
+            if {$noted ni {{} noted}} {
+                if {![dict exists $log figures $noted]} {
+                    error "missing marker $noted in [dict get $log path]"
+                }
+                if {[dict get $log figures $noted] == 1} {
+                    set cell "at most $cell"
+                }
+            }
+            lappend cells $cell
         } elseif {$noted eq "noted" && [llength [dict get $log notes]]} {
             lappend cells "not judged, see note"
         } elseif {[llength [dict get $log stops]]} {
@@ -599,20 +662,21 @@ proc sheet::plot {work plots} {
         }
     }
 
-    # phase noise at tt, band 0, vtune 0.9 V: leeson from the noise bench, the sum by
-    # frequency sensitivity from the closein bench
+    # phase noise at tt, band 0, vtune 0.9 V: leeson from the noise bench, and from the closein
+    # bench the sum by frequency sensitivity and the total with the carrier's 1/f^2 part
     set phase {}
-    foreach {bench run prefix offsets title} {
-        noise tt pn {10khz 1e4 1mhz 1e6} Leeson
-        closein tt_band_0_vtune_0.9 pn_fm {10khz 1e4 100khz 1e5} sensitivity
+    foreach {bench run prefix offsets title color} {
+        noise tt pn {10khz 1e4 1mhz 1e6} Leeson #1f77b4
+        closein tt_band_0_vtune_0.9 pn_fm {10khz 1e4 100khz 1e5} sensitivity #d62728
+        closein tt_band_0_vtune_0.9 pn_total {10khz 1e4 100khz 1e5} total #222222
     } {
         foreach mode {ccnf held} suffix {{} _held} dash {1 2} {
             set points [lmap {name offset} $offsets {
                 list $offset [sheet::figure $bench $run ${prefix}_$name${suffix}_dbchz]
             }]
-            set color [expr {$bench eq "noise" ? "#1f77b4" : "#d62728"}]
-            sheet::data [file join $work phase.$bench.$mode] $points
-            lappend phase "'$work/phase.$bench.$mode' with linespoints pt 7 ps 0.8 dt $dash\
+            set data [file join $work phase.$prefix.$mode]
+            sheet::data $data $points
+            lappend phase "'$data' with linespoints pt 7 ps 0.8 dt $dash\
                 lc rgb '$color' title '$title, [expr {$mode eq "ccnf" ? "CCNF" : "gates held"}]'"
         }
     }
@@ -642,7 +706,7 @@ proc sheet::plot {work plots} {
     puts $channel {set ylabel "phase noise (dBc/Hz)"}
     puts $channel "set logscale x"
     puts $channel "set xrange \[3e3:3e6\]"
-    puts $channel "set key right top Right noreverse maxrows 4"
+    puts $channel "set key right top Right noreverse maxrows 6"
     puts $channel "plot [join $phase {, }]"
     puts $channel "unset output"
     close $channel

@@ -80,6 +80,15 @@ test datasheet-noted {a figure left out with a note reads as not judged} -setup 
     list [sheet::expand "{{corners ccnf - suppression_t_db 3 noted}}"] [sheet::expand "{{notes ccnf}}"]
 } -result {{16.3 | not judged, see note | 17.0} {- ss_cold: tail site not judged, site t: held shift below 8 x resolution}}
 
+test datasheet-bound {a figure that its run marks as a bound reads as at most} -setup fresh -body {
+    sheet::expand "{{corners ccnf - suppression_s_db 3 upper_bound_s}}"
+} -result {7.47 | at most -3.06 | 0.263}
+
+test datasheet-bound-missing {a bound marker that a run did not print fails} -body {
+    set dir [altered tetlo/spec/ccnf/ff_hot/post.log {"upper_bound_s = 0\n" {}}]
+    sheet::expand "{{corners ccnf - suppression_s_db 3 upper_bound_s}}"
+} -cleanup {file delete -force $dir} -returnCodes error -match glob -result {missing marker upper_bound_s in */ccnf/ff_hot/post.log}
+
 test datasheet-noted-missing {a figure left out without a note fails} -setup fresh -body {
     sheet::expand "{{corners ccnf - held_hz_per_ua_s 3 noted}} {{corners ccnf - ccnf_hz_per_ua_s 3 noted}}"
 } -returnCodes error -match glob -result {missing figure ccnf_hz_per_ua_s in */ccnf/tt/post.log}
@@ -165,11 +174,27 @@ test datasheet-results {the results table from values.csv and table.md} -setup f
     lrange [sheet::results] 2 end
 } -result [list \
     {| osc_corners | at least 2, at most 3 GHz | 2.246 to 2.625 GHz | 2.167 GHz at ss_cold band=1 vtune=0.2 | met |} \
-    {| ccnf_suppression_mismatch | at least 6 dB | 6.929 to 7.802 dB, 3 samples | 6.929 dB at tt sample 2 | met |} \
+    {| ccnf_suppression_mismatch | at least 6 dB | -16.60 to -12.30 dB, 3 samples, 1 an upper bound | at most -16.60 dB at tt sample 2 | unmet, out of reach |} \
     {| model_agreement | at most 1 % | not measured | not measured | not measured |} \
     {| phase_noise_1mhz | at most -112 dBc/Hz | -114.2 dBc/Hz | -111.1 dBc/Hz at ss_cold | missed (stretch) |} \
     {| ccnf_noise | at least 6 dB | 1.983 dB | 1.043 dB at ff_hot | unmet |} \
     {| core_negative_resistance (tetlo_core) | at least 2 | 3.051 | 2.979 at ss_cold | met |}]
+
+test datasheet-results-reach {a failing row is out of reach only where the report lets it stand} -body {
+    set dir [altered tetlo/report.json {{, "may_stand": true} {}}]
+    lindex [sheet::results] 3
+} -cleanup {file delete -force $dir} \
+    -result {| ccnf_suppression_mismatch | at least 6 dB | -16.60 to -12.30 dB, 3 samples, 1 an upper bound | at most -16.60 dB at tt sample 2 | unmet |}
+
+test datasheet-results-marker {a bounded figure whose run lacks the marker fails} -body {
+    set dir [altered tetlo/spec/ccnf/tt_sample_3/post.log {"upper_bound_s = 0\n" {}}]
+    sheet::results
+} -cleanup {file delete -force $dir} -returnCodes error \
+    -match glob -result {missing marker upper_bound_s in */ccnf/tt_sample_3/post.log}
+
+test datasheet-runname {run folders of values.csv places} -body {
+    lmap where {tt {tt sample 2} {ss_cold band=1 vtune=0.2}} {sheet::runname $where}
+} -result {tt tt_sample_2 ss_cold_band_1_vtune_0.2}
 
 test datasheet-values-garbled {a garbled values.csv line fails} -body {
     set dir [altered tetlo/spec/values.csv {ccnf_noise,tt,1.98337 ccnf_noise,tt,1.98x37}]
