@@ -23,6 +23,16 @@ set settle 150e-9
 set window 20e-9
 set offsets {10khz 1e4 100khz 1e5}
 
+# tank coil, cut off for .noise
+set coil {xcoil tank_p tank_n vdd tetlo_coil}
+set cut [join {
+    "rcoil_p tank_p coil_p 1e9 noisy=0"
+    "rcoil_n tank_n coil_n 1e9 noisy=0"
+    "xcoil coil_p coil_n vdd tetlo_coil"
+    "rshunt_p tank_p vdd 1 noisy=0"
+    "rshunt_n tank_n vdd 1 noisy=0"
+} \n]
+
 proc top {net} {
     global ports
     expr {$net in $ports || $net in {0 gnd} ? $net : "xcore.$net"}
@@ -68,10 +78,61 @@ proc half_nets {found half} {
         load [dict get $nets load] t t_$half var var_$half plate plate_$half vdd_en vdd_en vss vss
 }
 
-proc simulate {name cards control} {
+proc simulate {name cards control {fields {}}} {
     global dir base
     model::spice $dir $name [model::deck benches/closein/circuit.spice \
-        [dict merge $base [dict create cards $cards control $control]]]
+        [dict merge $base $fields [dict create cards $cards control $control]]]
+}
+
+# .noise of the tank current line to line at the operating point, with ccnf and then with the
+# level nodes held at their own levels, as in the noise bench. Five points span the carrier
+# band, because ngspice writes no frequency vector for a single point.
+proc tank_noise {cards f0 source_nets} {
+    global dir base cut
+    set loads [list [dict get $base load_p] [dict get $base load_n]]
+    set probes [lmap net [concat $loads $source_nets] {string cat v($net)}]
+    set sweep [format "lin 5 %.6g %.6g" [expr {0.95 * $f0}] [expr {1.05 * $f0}]]
+    set control [list .control]
+    foreach mode {ccnf held} {
+        if {$mode eq "held"} {
+            lappend control "alterparam level_p = \$level_p" "alterparam level_n = \$level_n" \
+                "alterparam held = 1" reset
+        }
+        lappend control op "write closein_carrier_op_$mode.raw [join $probes]"
+        if {$mode eq "ccnf"} {
+            foreach half {p n} net $loads {
+                lappend control "let level = v($net)" "set level_$half = \$&level"
+            }
+        }
+        lappend control "noise v(tank_p, tank_n) vnoise_in $sweep" "setplot previous" \
+            "write closein_carrier_$mode.raw onoise_spectrum"
+    }
+    lappend control "quit 0" .endc
+    simulate closein_carrier $cards [join $control \n] [dict create coil $cut]
+
+    # biased, and held where it stood
+    foreach mode {ccnf held} {
+        set voltages($mode) [closein::voltages [file join $dir closein_carrier_op_$mode.raw] \
+            [concat $loads $source_nets]]
+        foreach net $source_nets {
+            if {[dict get $voltages($mode) $net] < 0.1} {
+                error [format "the core is not biased for .noise: %s at %.3g V" $net [dict get $voltages($mode) $net]]
+            }
+        }
+    }
+    foreach net $loads {
+        set moved [expr {[dict get $voltages(held) $net] - [dict get $voltages(ccnf) $net]}]
+        if {abs($moved) > 1e-3} {
+            error [format "the hold moved %s by %.3g mV for .noise" $net [expr {1e3 * $moved}]]
+        }
+    }
+
+    set spectra [dict create]
+    foreach mode {ccnf held} {
+        set data [raw::load [file join $dir closein_carrier_$mode.raw]]
+        dict set spectra $mode [list [raw::vector $data frequency] [raw::vector $data onoise_spectrum]]
+    }
+    return $spectra
 }
 
 # each source alone: the devices of a threshold group with their drain current through a
@@ -151,7 +212,7 @@ proc alone {elements found voltages} {
 }
 
 proc main {} {
-    global dir base sources core_sources settle window offsets ports
+    global dir base sources core_sources settle window offsets ports coil
     set dir [meas::setting SIGNOFF_DIR]
     set header [meas::setting SIGNOFF_HEADER]
     set temperature [expr {[meas::setting SIGNOFF_TEMP] + 273.15}]
@@ -202,7 +263,7 @@ proc main {} {
     }
     set copy [write_file [file join $dir closein_cells.spice] \
         [replace_core $text [closein::core $ports $elements $steps]]]
-    set base [dict create header $header netlist $copy rail $rail \
+    set base [dict create header $header netlist $copy rail $rail coil $coil \
         load_p [top [dict get $found p load]] load_n [top [dict get $found n load]]]
 
     # operating point and the enabled rail's own noise
@@ -213,8 +274,8 @@ proc main {} {
         }
     }
     set nets [lsort -unique [lsearch -all -inline -not -regexp $nets {^(0|gnd)$}]]
-    set cards [join [list ".options sparse" {*}[lmap name $names {string cat ".param closein_$name=0"}]] \n]
-    simulate closein_op $cards [join [list .control op \
+    set idle [join [list ".options sparse" {*}[lmap name $names {string cat ".param closein_$name=0"}]] \n]
+    simulate closein_op $idle [join [list .control op \
         "write closein_op.raw [join [lmap net $nets {string cat v($net)}]]" \
         "noise v(vdd_en) vnoise_in dec 10 1k 1meg" "setplot previous" \
         "write closein_rail.raw onoise_spectrum" "quit 0" .endc] \n]
@@ -343,6 +404,8 @@ proc main {} {
         }
         dict set results $mode $result
         dict set results $mode f0 [lindex $measured 0 2]
+        dict set results $mode amplitude [dict get [wave::settled $t [dict get $vector v(tank_p)] \
+            [dict get $vector v(tank_n)] $window [lindex $segments 0 1]] differential]
     }
     foreach half {p n} {
         if {$level(ccnf,$half) < 0.1} {
@@ -354,7 +417,15 @@ proc main {} {
         }
     }
 
-    meas::print freq_ghz [expr {1e-9 * [dict get $results ccnf f0]}]
+    # carrier noise at the first zero level of the ccnf run
+    set f0 [dict get $results ccnf f0]
+    set spectra [tank_noise $idle $f0 [lmap half {p n} {top [dict get $found $half source]}]]
+    foreach mode {ccnf held} {
+        set part($mode) [closein::carrier {*}[dict get $spectra $mode] $f0 [dict get $results ccnf amplitude] \
+            $temperature [dict values $offsets]]
+    }
+
+    meas::print freq_ghz [expr {1e-9 * $f0}]
     foreach name {m1 m3} {
         meas::print ${name}_devices [llength [concat [dict get $found p $name] [dict get $found n $name]]]
     }
@@ -400,6 +471,18 @@ proc main {} {
             meas::print share_${name}${suffix}_pct [expr {100.0 * $share}]
         }
     }
+
+    # totals with the carrier's 1/f^2 part
+    foreach mode {ccnf held} suffix {{} _held} {
+        meas::print noise_factor$suffix [dict get $part($mode) factor]
+        foreach {label offset} $offsets {
+            set carrier [dict get $part($mode) $offset]
+            set total($mode,$label) [closein::total $carrier [dict get $sum($mode,$label) dbchz]]
+            meas::print pn_carrier_${label}${suffix}_dbchz $carrier
+            meas::print pn_total_${label}${suffix}_dbchz $total($mode,$label)
+        }
+    }
+    meas::print ccnf_total_db [expr {$total(held,10khz) - $total(ccnf,10khz)}]
 
     # the drain-to-source current is a cross-check and enters no sum
     foreach name {m1 m1_ds} {

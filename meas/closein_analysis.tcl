@@ -478,6 +478,41 @@ proc closein::sum {terms offset} {
         shares [dict map {name part} $parts {expr {$part / $total}}]
 }
 
+# The carrier's own white noise as a 1/f^2 part in dBc/Hz at each offset, by leeson with the
+# coil's loss and q at f0 and the power of the differential amplitude across that loss. The
+# noise factor is the thermal one alone. The white-floor factor and the flicker corner stay
+# out, because the sensitivity sum already holds the low-frequency sources, their white parts
+# included.
+proc closein::carrier {freqs onoise f0 amplitude temperature offsets} {
+    set tank [noise::tank $f0]
+    set gll [dict get $tank gll]
+    set power [expr {$amplitude ** 2 * $gll / 2.0}]
+    if {!($power > 0)} {
+        error "no carrier power at [format %.4g $amplitude] V"
+    }
+    set factor [dict get [noise::band $freqs $onoise $f0 $gll $temperature] thermal]
+    set result [dict create factor $factor]
+    foreach offset $offsets {
+        dict set result $offset [noise::leeson $offset $f0 [dict get $tank ql] $power $factor 0.0 $temperature]
+    }
+    return $result
+}
+
+# parts of the phase noise in dBc/Hz added in power
+proc closein::total {args} {
+    if {[llength $args] == 0} {
+        error "no phase noise part to add"
+    }
+    set total 0.0
+    foreach part $args {
+        if {![string is double -strict $part] || $part != $part || abs($part) == Inf} {
+            error "phase noise part \"$part\" is not a finite number"
+        }
+        set total [expr {$total + 10.0 ** ($part / 10.0)}]
+    }
+    expr {10.0 * log10($total)}
+}
+
 # how far one source's share lies below a group's, in dB
 proc closein::below {shares group name} {
     if {![dict exists $shares $name]} {

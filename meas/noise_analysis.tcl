@@ -6,7 +6,7 @@ namespace eval noise {
 
 # leeson estimate in dBc/Hz
 
-proc noise::leeson {offset f0 ql power factor corner {temperature 300.0}} {
+proc noise::leeson {offset f0 ql power factor corner temperature} {
     expr {10.0 * log10(2.0 * $factor * $noise::boltzmann * $temperature / $power
         * (1.0 + ($f0 / (2.0 * $ql * $offset)) ** 2)
         * (1.0 + $corner / $offset))}
@@ -124,28 +124,44 @@ proc noise::fit {freqs density {top 1e6}} {
     return $best
 }
 
-# Line-to-line current density from the output noise across the two 1 ohm shunts, and its
-# value at 10 kHz. The flicker corner is where the fitted power law meets the carrier-band
-# density. The noise factor against the coil loss near f0 is multiplied by 1 + white/carrier,
-# because white low-frequency current modulates the oscillator at every offset. The white
-# level is the larger of the fitted floor and the mean excess over the power law between 1
-# and 40 MHz on the sweep's log grid, so that a plateau there counts in full and a peak by
-# its width. The fit below 1 MHz alone would miss the loop's peaking near 10 MHz.
-proc noise::spectrum {freqs onoise f0 gll {temperature 300.0}} {
-    if {[llength $freqs] != [llength $onoise] || [llength $freqs] < 2} {
+# Mean line-to-line current density within 10% of f0, from the output noise across the two
+# 1 ohm shunts, and the thermal noise factor that it gives against the coil loss gll.
+proc noise::band {freqs onoise f0 gll temperature} {
+    if {[llength $freqs] != [llength $onoise] || [llength $freqs] == 0} {
         error "noise spectrum is empty or its vectors differ in length"
     }
-    set density [lmap v $onoise {expr {$v * $v / 4.0}}]
     set near {}
-    foreach f $freqs s $density {
+    foreach f $freqs v $onoise {
         if {$f > 0.9 * $f0 && $f < 1.1 * $f0} {
-            lappend near $s
+            lappend near [expr {$v * $v / 4.0}]
         }
     }
     if {[llength $near] == 0} {
         error [format "no noise point within 10%% of %g Hz" $f0]
     }
     set carrier [expr {[tcl::mathop::+ {*}$near] / [llength $near]}]
+    if {!($carrier > 0) || $carrier == Inf} {
+        error "carrier-band noise density $carrier is not a positive number"
+    }
+    dict create carrier $carrier \
+        thermal [expr {1.0 + $carrier / (4.0 * $noise::boltzmann * $temperature * $gll)}]
+}
+
+# Line-to-line current density and its value at 10 kHz. The flicker corner is where the
+# fitted power law meets the carrier-band density. The noise factor against the coil loss near
+# f0 is multiplied by 1 + white/carrier, because white low-frequency current modulates the
+# oscillator at every offset. The white level is the larger of the fitted floor and the mean
+# excess over the power law between 1 and 40 MHz on the sweep's log grid, so that a plateau
+# there counts in full and a peak by its width. The fit below 1 MHz alone would miss the
+# loop's peaking near 10 MHz.
+proc noise::spectrum {freqs onoise f0 gll temperature} {
+    if {[llength $freqs] != [llength $onoise] || [llength $freqs] < 2} {
+        error "noise spectrum is empty or its vectors differ in length"
+    }
+    set density [lmap v $onoise {expr {$v * $v / 4.0}}]
+    set band [noise::band $freqs $onoise $f0 $gll $temperature]
+    set carrier [dict get $band carrier]
+    set thermal [dict get $band thermal]
     set s_10k [noise::at $freqs $density 1e4]
 
     set fit [noise::fit $freqs $density]
@@ -162,7 +178,6 @@ proc noise::spectrum {freqs onoise f0 gll {temperature 300.0}} {
     }
     set white [expr {max([dict get $fit floor], [tcl::mathop::+ {*}$excess] / [llength $excess])}]
 
-    set thermal [expr {1.0 + $carrier / (4.0 * $noise::boltzmann * $temperature * $gll)}]
     dict create s_10k $s_10k \
         corner [expr {($amplitude / $carrier) ** (1.0 / $exponent)}] exponent $exponent \
         white $white carrier $carrier thermal $thermal \

@@ -194,6 +194,58 @@ test closein-4.4 {a core source missing from the sum fails} -body {
     closein::below {m1 0.5 var 0.5} {m1 m3} var
 } -returnCodes error -result {no share of m3}
 
+# carrier part, worked by hand at 2.44 GHz, where the coil gives gll = 1.61444 mS and
+# ql = 10.1006 (noise-1.3):
+#   carrier band 4 k 300 K gll = 2.67477e-23 A^2/Hz, so the thermal factor is 2
+#   1 V across gll: P = gll / 2 = 8.0722e-4 W, and 2 F k T / P = 2.05245e-17
+#   10 kHz:  (2.44e9 / (2 * 10.1006 * 1e4))^2 = 12078.5^2 = 1.45889e8
+#            2.05245e-17 * 1.45889e8 = 2.99430e-9, 10 log10 = -85.237
+#   100 kHz: a hundredth of that, -105.237
+proc carrier_band {density} {
+    set freqs {2.3e9 2.4e9 2.5e9}
+    list $freqs [lrepeat 3 [expr {2.0 * sqrt($density)}]]
+}
+
+test closein-6.1 {known carrier band and amplitude give the known 1/f^2 part} -body {
+    set part [closein::carrier {*}[carrier_band 2.67477e-23] 2.44e9 1.0 300.0 {1e4 1e5}]
+    gen::all [gen::near [dict get $part factor] 2.0 1e-5] [gen::near [dict get $part 1e4] -85.237 1e-3] \
+        [gen::near [dict get $part 1e5] -105.237 1e-3]
+} -result ok
+
+# with a carrier band a millionth of the thermal noise, the part moves with the temperature
+# alone, by 10 log10(358.15 / 300.15) = 0.76727 dB from 27 to 85 C
+test closein-6.2 {the temperature reaches the carrier part} -body {
+    set band [carrier_band 2.67477e-29]
+    set room [closein::carrier {*}$band 2.44e9 1.0 300.15 1e4]
+    set hot [closein::carrier {*}$band 2.44e9 1.0 358.15 1e4]
+    gen::near [expr {[dict get $hot 1e4] - [dict get $room 1e4]}] 0.76727 1e-4
+} -result ok
+
+test closein-6.3 {a dead carrier fails} -body {
+    closein::carrier {*}[carrier_band 2.67477e-23] 2.44e9 0.0 300.0 1e4
+} -returnCodes error -result {no carrier power at 0 V}
+
+test closein-6.4 {a carrier band outside the sweep fails} -body {
+    closein::carrier {*}[carrier_band 2.67477e-23] 2.0e9 1.0 300.0 1e4
+} -returnCodes error -match glob -result {no noise point within 10% of*}
+
+# total, worked by hand: 10^-7.65 + 10^-8.49 = 2.23872e-8 + 3.23594e-9 = 2.56232e-8,
+# 10 log10 = -75.9137
+test closein-6.5 {known carrier part and sum give the known total} -body {
+    gen::all [gen::near [closein::total -76.5 -84.9] -75.9137 1e-4] \
+        [gen::near [closein::total -84.9 -76.5] -75.9137 1e-4] [gen::near [closein::total -80.0 -80.0] -76.9897 1e-4]
+} -result ok
+
+foreach {case part} {empty {} text abc nan NaN infinite Inf negative -Inf} {
+    test closein-6.6-$case "a $case part fails" -body {
+        closein::total -76.5 $part
+    } -returnCodes error -result "phase noise part \"$part\" is not a finite number"
+}
+
+test closein-6.7 {a total without parts fails} -body {
+    closein::total
+} -returnCodes error -result {no phase noise part to add}
+
 # records
 
 proc record {path {drop {}}} {

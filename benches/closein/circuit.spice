@@ -16,7 +16,8 @@ xbias vdd vss ibias en vdd_en_bias vbn vbg tetlo_bias
 vrail vdd_en vdd_en_bias @rail@
 xcore vdd vss tank_p tank_n vtune band vdd_en tetlo_core
 xbuffer vdd vss tank_p tank_n lo_p lo_n vbn vbg tetlo_buffer
-xcoil tank_p tank_n vdd tetlo_coil
+* the coil, or for .noise the coil cut off and 1 ohm shunts to vdd
+@coil@
 xload lo_p lo_n tetlo_load
 .include benches/wires.spice
 
