@@ -563,6 +563,9 @@ proc sheet::fill {placeholder} {
                             error "table.md of $config has no row $row"
                         }
                         set status [sheet::status [dict get [sheet::table $config] $about status]]
+                        if {$status eq "unmet" && [sheet::reach $config $row]} {
+                            return "unmet and out of reach"
+                        }
                         return [regsub { \(stretch\)$} $status {}]
                     }
                 }

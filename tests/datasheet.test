@@ -236,6 +236,10 @@ test datasheet-status-row {a row's status by name, stretch left to the sentence}
     sheet::expand "{{status ccnf_noise}}, {{status phase_noise_1mhz}}, {{status core_negative_resistance}}"
 } -result {unmet, missed, met}
 
+test datasheet-status-reach {a row's status names a row out of reach} -setup fresh -body {
+    sheet::expand "{{status ccnf_suppression_mismatch}}, {{status ccnf_noise}}"
+} -result {unmet and out of reach, unmet}
+
 # model bench points
 
 test datasheet-curve {block points sorted by vtune} -setup fresh -body {

@@ -17,19 +17,23 @@ inverters.
 The core (`tetlo_core`) contains two mirrored CCNF halves, their gate loads and the tuning
 network, and is the drawn and extracted part of the IP. In each half the switching device
 M1 (nfet_01v8, 160/0.15 um) carries the tank node on its drain. Its source current flows
-through the sampling resistor Rr (271 ohm, res_generic_po) and the tail resistor Rt
-(12.5 ohm) to vss. The feedback device M3 (nfet_01v8, 200/0.5 um) has its gate on the
-source node `s` and its source on the tail node `t`, so its gate-source voltage is the drop
-across Rr. M3 pulls the gate node `g` down against an 8.1 kohm load from the enabled rail
-and so holds the current through Rr near 2.1 mA at tt. The loop suppresses the switching
-device's own gate-referred noise by its loop gain (the CCNF paper in Korean, "A 5.5 GHz VCO with
-Low-Frequency Noise Suppression", Section II, equation 1).
+through the sampling resistor Rr (305 ohm, res_generic_po) and the tail resistor Rt
+(12.5 ohm) to vss. The feedback device M3 (nfet_01v8, 300/2 um) has its gate on the source
+node `s` and its source on the tail node `t`, so its gate-source voltage is the drop across
+Rr. M3 pulls its own level node `gl` down against an 8.1 kohm load from the enabled rail, and
+`gl` reaches the RF gate `g` through Rd (about 0.6 kohm). A 50/20 um MOS capacitor on `gl`
+sets the loop's dominant pole, so the loop is slow and stays off the gate at the carrier. The
+loop holds the current through Rr near 2 mA at tt and suppresses the switching device's own
+gate-referred noise by its loop gain (the CCNF paper in Korean, "A 5.5 GHz VCO with
+Low-Frequency Noise Suppression", Section II, equation 1). M3's gate area is 25 times M1's,
+so its own flicker noise, which the loop passes as M1's would pass without it, lies well
+below M1's.
 
-The Colpitts divider is Cf (1.37 pF, drain to `s`) over C2 (0.72 pF, `s` to vss), which
-puts about 0.4 of the drain swing on `s`. Each gate is also driven from the opposite tank
-node through Cx (0.73 pF), which gives most of the negative conductance and makes the
-common mode lossy. The coil has no mutual coupling in the bench model, so the core alone
-must reject the common mode.
+The Colpitts divider is Cf (1.17 pF, drain to `s`) over C2 (5/5 um MIM) and M3's gate,
+which puts about a quarter of the drain swing on `s`. Each gate is also driven from the
+opposite tank node through Cx (0.73 pF), which gives most of the negative conductance and
+makes the common mode lossy. The coil has no mutual coupling in the bench model, so the
+core alone must reject the common mode.
 
 Note that a current injected at `s` reaches Rr exactly as the channel current does. The
 loop therefore cannot hold the channel current against such a current to first order, and
@@ -225,17 +229,56 @@ ngspice has no periodic noise analysis, so the phase noise is estimated in two w
 noise bench runs `.noise` of the tank current and applies Leeson's expression with the
 coil's Q to the carrier of a settled transient. The closein bench steps each low-frequency
 noise source of the oscillating circuit, reads the frequency shift per unit of the source,
-and sums the shifts weighted by each source's own density. The held figures are the same
-core with the level node `gl` of each half held at its bias through a bench-only hold,
-which stands in for a core without the loop, in the way that the CCNF paper compares its
-core with a conventional one (Section III, Table 1). All figures are at `vtune` 0.9 V.
+and sums the shifts weighted by each source's own density. That sum holds only the sources
+that move the frequency, so the bench adds the carrier's own white noise as a 1/f^2 part,
+Leeson's expression with the thermal noise factor from a `.noise` run of its own at the
+operating point. The total of the two parts is the close-in figure at audio offsets. The
+held figures are the same core with the level node `gl` of each half held at its bias
+through a bench-only hold, which stands in for a core without the loop, in the way that the
+CCNF paper compares its core with a conventional one (Section III, Table 1). All figures
+are at `vtune` 0.9 V.
 
 ![Phase noise against offset](phase_noise.png)
 
-The plot is at tt in band 0. Below the loop's crossover the sensitivity estimate is the one
-that holds, and the Leeson estimate is kept for 1 MHz.
+The plot is at tt in band 0. Below the loop's crossover the closein total is the figure that
+holds, and the Leeson estimate is kept for 1 MHz.
 
-| Phase noise estimate (dBc/Hz) | tt | ss_cold | ff_hot |
+| Total close-in phase noise (dBc/Hz, dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_total_10khz_dbchz 3}} |
+| 10 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_total_10khz_held_dbchz 3}} |
+| 100 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_total_100khz_dbchz 4}} |
+| 100 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_total_100khz_held_dbchz 4}} |
+| 10 kHz, band 1, CCNF | {{corners closein band_1_vtune_0.9 pn_total_10khz_dbchz 3}} |
+| 10 kHz, band 1, gates held | {{corners closein band_1_vtune_0.9 pn_total_10khz_held_dbchz 3}} |
+| CCNF benefit in the total at 10 kHz, band 0 | {{corners closein band_0_vtune_0.9 ccnf_total_db 3}} |
+| CCNF benefit in the total at 10 kHz, band 1 | {{corners closein band_1_vtune_0.9 ccnf_total_db 3}} |
+
+| Parts of the total (dBc/Hz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Carrier 1/f^2 part at 10 kHz, band 0 | {{corners closein band_0_vtune_0.9 pn_carrier_10khz_dbchz 3}} |
+| Carrier 1/f^2 part at 10 kHz, band 1 | {{corners closein band_1_vtune_0.9 pn_carrier_10khz_dbchz 3}} |
+| Sensitivity sum at 10 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_fm_10khz_dbchz 3}} |
+| Sensitivity sum at 10 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_fm_10khz_held_dbchz 3}} |
+| Sensitivity sum at 100 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_fm_100khz_dbchz 4}} |
+| Sensitivity sum at 100 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_fm_100khz_held_dbchz 4}} |
+| Sensitivity sum at 10 kHz, band 1, CCNF | {{corners closein band_1_vtune_0.9 pn_fm_10khz_dbchz 3}} |
+| Sensitivity sum at 10 kHz, band 1, gates held | {{corners closein band_1_vtune_0.9 pn_fm_10khz_held_dbchz 3}} |
+
+| Low-frequency sources at 10 kHz (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CCNF benefit on the low-frequency sources, band 0 | {{corners closein band_0_vtune_0.9 ccnf_closein_db 3}} |
+| CCNF benefit on the low-frequency sources, band 1 | {{corners closein band_1_vtune_0.9 ccnf_closein_db 3}} |
+| Varactor-gate bias below the core, band 0 | {{corners closein band_0_vtune_0.9 varactor_below_core_db 3}} |
+| Varactor-gate bias below the core, band 1 | {{corners closein band_1_vtune_0.9 varactor_below_core_db 3}} |
+
+Source: {{origin tetlo}}, closein bench, estimates. The carrier part is the same with the
+gates held, since the loop barely moves the carrier-band noise. The row ccnf_closein, the
+benefit on the low-frequency sources, is {{status ccnf_closein}}, and the row
+varactor_bias_share is {{status varactor_bias_share}}. The sources' shares at each corner
+are tabled in `doc/phase_noise.rst`.
+
+| Leeson estimate (dBc/Hz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 1 MHz offset, CCNF | {{corners noise - pn_1mhz_dbchz 4}} |
 | 1 MHz offset, gates held | {{corners noise - pn_1mhz_held_dbchz 4}} |
@@ -245,35 +288,23 @@ that holds, and the Leeson estimate is kept for 1 MHz.
 Source: {{origin tetlo}}, noise bench, band 0, estimates. The stretch row at 1 MHz is
 {{status phase_noise_1mhz}}, and the stretch row at 10 kHz is {{status phase_noise_10khz}}.
 
-| Sensitivity estimate (dBc/Hz, dB) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 10 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_fm_10khz_dbchz 3}} |
-| 10 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_fm_10khz_held_dbchz 3}} |
-| 100 kHz, band 0, CCNF | {{corners closein band_0_vtune_0.9 pn_fm_100khz_dbchz 4}} |
-| 100 kHz, band 0, gates held | {{corners closein band_0_vtune_0.9 pn_fm_100khz_held_dbchz 4}} |
-| 10 kHz, band 1, CCNF | {{corners closein band_1_vtune_0.9 pn_fm_10khz_dbchz 3}} |
-| 10 kHz, band 1, gates held | {{corners closein band_1_vtune_0.9 pn_fm_10khz_held_dbchz 3}} |
-| CCNF benefit at 10 kHz, band 0 | {{corners closein band_0_vtune_0.9 ccnf_closein_db 3}} |
-| CCNF benefit at 10 kHz, band 1 | {{corners closein band_1_vtune_0.9 ccnf_closein_db 3}} |
-| Varactor-gate bias below the core, band 0 | {{corners closein band_0_vtune_0.9 varactor_below_core_db 3}} |
-| Varactor-gate bias below the core, band 1 | {{corners closein band_1_vtune_0.9 varactor_below_core_db 3}} |
-
-Source: {{origin tetlo}}, closein bench, estimates. The row ccnf_closein is
-{{status ccnf_closein}}, and the row varactor_bias_share is {{status varactor_bias_share}}.
-The sources' shares at each corner are tabled in `doc/phase_noise.rst`.
-
 ### CCNF
 
 The ccnf bench injects a slow current staircase into `s` (and into `t`) of both halves and
-reads the frequency shift per uA, with the loop and with each gate held. The suppression is
-the held shift over the shift with CCNF. The noise ratio compares the low-frequency tank
-current noise at 10 kHz with the gates held and with the loop.
+reads the frequency shift per uA, with the loop and with each level node held. The
+suppression is the held shift over the shift with CCNF. Where the held shift lies under
+eight times the run's resolution and the CCNF shift above that limit, the suppression is
+given as an upper bound, 20 log(8 x resolution / CCNF shift), and the table reads "at
+most". A current at `s` reaches Rr as the channel current does, so a loop that samples the
+source current cannot hold the channel against it to first order, and both suppression
+rows are out of reach. The noise ratio compares the low-frequency tank current noise at
+10 kHz with the gates held and with the loop.
 
 | CCNF figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Shift for a current at `s`, gates held (Hz/uA) | {{corners ccnf - held_hz_per_ua_s 3}} |
 | Shift for a current at `s`, CCNF (Hz/uA) | {{corners ccnf - ccnf_hz_per_ua_s 3}} |
-| Suppression at `s` (dB) | {{corners ccnf - suppression_s_db 2}} |
+| Suppression at `s` (dB) | {{corners ccnf - suppression_s_db 2 upper_bound_s}} |
 | Shift for a current at `t`, gates held (Hz/uA) | {{corners ccnf - held_hz_per_ua_t 3 noted}} |
 | Shift for a current at `t`, CCNF (Hz/uA) | {{corners ccnf - ccnf_hz_per_ua_t 3 noted}} |
 | Suppression at `t` (dB) | {{corners ccnf - suppression_t_db 3 noted}} |
