@@ -79,9 +79,28 @@ Upper bound
 
 Where the held shift lies under eight times its resolution it has no figure of its own. If
 the CCNF shift lies above eight times the resolution (the larger of the two runs'), the
-suppression is certainly below 20 log(8 x resolution / |CCNF shift|), and the bench prints
+suppression is certainly below ``20 log(8 x resolution / |CCNF shift|)``, and the bench prints
 that bound as ``suppression_db`` with ``upper_bound_s = 1``. A case that neither rule
 decides fails the run.
+
+Present figures
+~~~~~~~~~~~~~~~
+
+The CI run on a clean clone of commit 65cdd8b (``.ci/run``) gave a figure at every corner
+and sample, none of them a bound, since every segment of the staircase is now read over the
+same settled window (doc/failures.rst):
+
+==========  ============  ============  ==========  ===========
+Corner      Held (Hz/uA)  CCNF (Hz/uA)  Resolution  Suppression
+==========  ============  ============  ==========  ===========
+tt          2389          -13094        42          -14.8 dB
+ss_cold     -3519         -23505        148         -16.5 dB
+ff_hot      2595          -7682         6.2         -9.4 dB
+==========  ============  ============  ==========  ===========
+
+Over the ten mismatch samples at tt the held shift is 1749 to 3127 Hz/uA, the CCNF shift
+-12794 to -13484 Hz/uA and the resolution 40 to 44 Hz/uA, and the row reads -12.3 to
+-17.7 dB (sample 2 the lowest). Both rows stay unmet and out of reach.
 
 ccnf_noise
 ----------

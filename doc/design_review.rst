@@ -7,7 +7,9 @@ R17 from the review of the first cut are kept below with the fix taken, the test
 that covers each, and its result. R18 to R25 come from the review of the drawn core, and
 R26 to R30 from the review of the slow-loop change, worked from the specification and the
 plan before the loop was re-designed. That review's own record was lost with the machine
-that held it, so R26 to R30 are restated from the notes of the work that followed it.
+that held it, so R26 to R30 are restated from the notes of the work that followed it. R31
+to R33 come from the review of the slow-loop core, which read its netlists, waveforms and
+a whole sign-off run.
 
 Results of R1 to R11, S1, S2 and R14 to R17 are from the drawn core before the slow loop,
 extracted with its parallel fingers merged, in the whole sign-off run
@@ -17,7 +19,12 @@ the crossing run of ``doc/crossings.rst`` on the same commit. ``R-model`` is the
 sign-off run on commit f1d5986, which adds the model bench and the fault coupling_width; R10
 names it. Results of R12, R13 and R18 to R30 are from the present core in ``R-ci``, the CI
 run (``.ci/run``) on a clean clone of commit f71bdb2, and from the runs that
-doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
+doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name. ``R-ci2`` is the CI run
+on a clean clone of commit 65cdd8b, which reads every ccnf segment over the same settled
+window and adds the total close-in phase noise. R30 to R33 name it. It printed the same
+figures as R-ci for every row but the two suppression rows and the two phase-noise stretch
+rows, whose Leeson estimates moved by about 0.1 dB at ss_cold and ff_hot now that they take
+kT at the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +183,9 @@ doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
      - ccnf at every corner and over ten mismatch samples; attempts 2 and 3 on scratch copies.
      - Before the slow loop +7.5 dB at tt, -3.1 dB at ss_cold, +0.3 dB at ff_hot and +6.9 to
        +7.8 dB over the ten samples (R-full, old hold). On the present core with the clean
-       hold -14.8 dB at tt, -9.4 dB at ff_hot and no figure at ss_cold, and -12.3 to -16.6
-       dB over nine samples with no figure for the tenth (R-ci). Both rows are unmet and
-       pending; the main row is out of reach in the lock.
+       hold -14.8 dB at tt, -16.5 dB at ss_cold and -9.4 dB at ff_hot, and -12.3 to -17.7
+       dB over the ten samples (R-ci2). Both rows are unmet, out of reach in the lock with
+       three records each in doc/attempts/, and pending.
    * - R13
      - CCNF exchanges M1's flicker noise for M3's, so the low-frequency current noise into the
        tank is no lower with the loop than held.
@@ -354,6 +361,51 @@ doc/attempts.rst, doc/crossings.rst and doc/phase_noise.rst name.
      - The hold acts on ``gl``, behind Rd and the MOS capacitor, through 1 mohm in every
        bench.
      - ccnf and closein at every corner.
-     - The closein transients settle at every corner (R-ci). The ccnf bench gives no figure
-       at ss_cold because the held shift falls under eight times its resolution, not
-       because the transient runs away.
+     - The closein and ccnf transients settle at every corner (R-ci2). The ccnf bench gives a
+       figure at every corner and mismatch sample, with resolutions of 6 to 148 Hz/uA.
+   * - R31
+     - The lock gave the records of ``ccnf_suppression`` as sentences, while signoff reads
+       each out_of_reach entry as the path of a record file, so CI reported the row as an
+       error. ``ccnf_suppression_mismatch`` had become unmet with the clean hold and had no
+       record at all.
+     - major
+     - Three record files for each row in ``doc/attempts/``, each with its circuit, run,
+       figures and what its records do not keep, named by the lock. The mismatch row is out
+       of reach by the same analysis (R12), which holds for every sample.
+     - CI: both rows run, unmet and out of reach, not in error.
+     - Both rows unmet and recorded as out of reach, SIGNOFF OPEN with every failure on
+       signoff/pending: -14.8, -16.5 and -9.4 dB at tt, ss_cold and ff_hot, -12.3 to
+       -17.7 dB over the ten samples (R-ci2).
+   * - R32
+     - At ss_cold (held shift -3519 against a resolution of 629 Hz/uA) and in mismatch sample
+       2 the held shift lay under eight times its resolution, so the ccnf bench gave no
+       figure, although the CCNF shift showed the suppression below 0 dB.
+     - minor
+     - Where the held shift lies under the limit and the CCNF shift above it, the bench
+       prints the upper bound 20 log(8 x resolution / CCNF shift) with ``upper_bound_s = 1``,
+       and a case that neither rule decides still fails. The resolution at ss_cold was
+       itself a bench fault: the first zero level was read from the middle of its segment,
+       during the start-up, and every segment is now read over the same window at its end
+       (doc/failures.rst).
+     - ccnf tests (a bound with its marker, the larger resolution in both orders, a case
+       that neither rule decides, a start-up read at its settled end, the bound through the
+       whole post step); ccnf at every corner and sample.
+     - The resolution at ss_cold is 148 Hz/uA and at tt 40 to 44 Hz/uA, every held shift is
+       resolved, and no run needed the bound (R-ci2). The ccnf run at ss_cold alone
+       (``signoff sim signoff/tetlo.toml ccnf --corner ss_cold``) showed the fault first.
+   * - R33
+     - The close-in figure was the sensitivity sum, which holds only the low-frequency
+       sources. The carrier's own white noise adds a 1/f^2 part 8 to 10 dB above that sum
+       at 10 kHz, so the documents overstated CCNF's benefit in the sensor's floor.
+     - major
+     - The closein bench adds the carrier's 1/f^2 part from a ``.noise`` run of its own at
+       the operating point, through the noise measurement's own procedures, with the
+       thermal noise factor alone, and prints the total with CCNF and held and the benefit
+       in the total. ``ccnf_closein`` keeps its meaning, the benefit on the low-frequency
+       sources. Both benches take kT at the corner's temperature.
+     - closein tests (a known part and sum give the known total, a missing part fails, the
+       carrier part by hand and with temperature); closein at every corner; datasheet
+       script tests.
+     - Total at 10 kHz -75.3 to -76.8 dBc/Hz with CCNF and -65.3 to -72.5 held, a benefit
+       of 4.2 to 10.0 dB over the corners and bands, against 11.9 to 17.6 dB on the
+       low-frequency sources (R-ci2, doc/phase_noise.rst).

@@ -4,8 +4,10 @@ Close-in phase noise
 The Doppler beat lies at audio offsets, so the sensor's floor is set by the oscillator's
 phase noise from about 1 to 100 kHz. Below the loop's crossover every low-frequency noise
 source in the core acts on the carrier as a slow modulation of its frequency, and CCNF is
-there to keep the switching devices' own flicker noise from doing so. The project holds two
-estimates of that noise. Neither is a phase-noise simulation of the oscillating circuit.
+there to keep the switching devices' own flicker noise from doing so. The carrier's own
+white noise adds a 1/f^2 part at every offset. The close-in figure is the total of the two,
+both estimated by the closein bench. The noise bench's Leeson estimate is kept for 1 MHz.
+None of these is a phase-noise simulation of the oscillating circuit.
 
 Sensitivity estimate
 --------------------
@@ -49,6 +51,7 @@ Sources at the three corners
 Shares of the 10 kHz sum in band 0 at vtune 0.9 V, with the loop free (CCNF) and with the
 level nodes held, from the closein runs of the CI run on a clean clone of commit f71bdb2
 (``.ci/run``, the same figures as ``signoff sim signoff/tetlo.toml closein --corner C``).
+The CI run on commit 65cdd8b printed the same sums in every mode, corner and band.
 
 ==================  =======  =======  =======  =======  =======  =======
 Source (%)          tt                ss_cold           ff_hot
@@ -85,6 +88,49 @@ At the peak VCO gain (tt, vtune 0.7 V, ``signoff sim signoff/tetlo.toml closein 
 loop free, with 59% and 54% on the varactor-gate bias, and the CCNF benefit is 15.1 and 13.0
 dB.
 
+Total close-in phase noise
+--------------------------
+
+The sensitivity sum holds only the low-frequency sources that move the frequency. The
+carrier's own white noise near the carrier gives a 1/f^2 part, which the closein bench takes
+from a ``.noise`` run of its own at the operating point, with the coil cut off and 1 ohm
+shunts across the tank as in the noise bench, with CCNF and with ``gl`` held. It uses the
+noise measurement's own procedures: the coil's loss G and Q at the carrier, the
+carrier-band current density S_c within 10% of the carrier, and the power of the settled
+differential amplitude of its own transient across G. The part is Leeson's expression
+
+    L_c(df) = 2 F k T / P_s (f0 / (2 Q df))^2,   F = 1 + S_c / (4 k T G)
+
+with the thermal noise factor alone. The white floor's factor 1 + W/S_carrier and Leeson's
+flicker factor 1 + f_c/df are left out, because the sum already holds the low-frequency
+sources, their white parts included. The total is L_c + L_fm in power. The bench prints
+both parts (``pn_carrier_*`` and ``pn_fm_*``), the total (``pn_total_10khz_dbchz``,
+``pn_total_100khz_dbchz``, and the ``_held`` forms) and CCNF's benefit in the total at
+10 kHz (``ccnf_total_db``). ``ccnf_closein_db`` (row ccnf_closein) keeps its meaning, the
+benefit on the low-frequency sources.
+
+Figures at 10 kHz and vtune 0.9 V in dBc/Hz, from the closein runs of the CI run on a clean
+clone of commit 65cdd8b (``.ci/run``):
+
+=======  ====  =======  =========  =========  ===========  ===========  =====================  ===================
+Corner   Band  Carrier  Sum, CCNF  Sum, held  Total, CCNF  Total, held  Benefit in total (dB)  Benefit on sum (dB)
+=======  ====  =======  =========  =========  ===========  ===========  =====================  ===================
+tt       0     -76.9    -84.9      -67.4      -76.3        -66.9        9.4                    17.6
+tt       1     -77.3    -85.9      -70.8      -76.7        -69.9        6.8                    15.1
+ss_cold  0     -76.7    -81.0      -65.6      -75.3        -65.3        10.0                   15.4
+ss_cold  1     -77.1    -82.4      -68.5      -76.0        -67.9        8.1                    14.0
+ff_hot   0     -77.1    -85.4      -70.4      -76.5        -69.5        7.0                    15.0
+ff_hot   1     -77.3    -86.2      -74.3      -76.8        -72.5        4.2                    11.9
+=======  ====  =======  =========  =========  ===========  ===========  =====================  ===================
+
+With CCNF the carrier part leads the total at every corner, 4 to 9 dB above the sum, so the
+total with CCNF lies within 1.4 dB of the carrier part. The benefit in the total is
+therefore smaller than on the low-frequency sources, and it is least where the held sum
+itself lies nearest the carrier part (ff_hot, band 1). The carrier part is the same with
+the gates held within 0.001 dB. At 100 kHz the carrier part (-96.7 to -97.3 dBc/Hz) sets
+the total in both modes. Lowering the close-in figure further with CCNF would need a lower
+carrier-band noise factor (7.0 to 7.9 at these points) or more tank power.
+
 Leeson estimate
 ---------------
 
@@ -105,7 +151,7 @@ resonator's response, with the corner read from the current spectrum. It ranks t
 how much low-frequency current reaches the tank, which is what row ccnf_noise holds. The
 sensitivity estimate weights every source by how far it moves the settled frequency, which
 includes the amplitude and capacitance terms that ``.noise`` cannot see and the sources
-outside the core. The two agree on the sign of the CCNF benefit and differ by about 20 dB in
-level at 10 kHz, the Leeson figure being the higher. Only the sensitivity estimate is read
-for the sensor's floor at audio offsets. The Leeson estimate is kept for 1 MHz, where the
-white noise at the carrier sets the figure.
+outside the core. The two agree on the sign of the CCNF benefit. At 10 kHz the Leeson figure lies about 21 dB
+above the sensitivity sum and about 12 dB above the total. Only the total is read for the
+sensor's floor at audio offsets. The Leeson estimate is kept for 1 MHz, where the white
+noise at the carrier sets the figure. Both benches take kT at the corner's temperature.

@@ -30,7 +30,7 @@ same corner. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table is the one that `make datasheet` wrote for `doc/datasheet.md` from the CI run
-(`.ci/run`) on commit f71bdb2, in a clean clone with an empty HOME, and it holds the same
+(`.ci/run`) on commit 65cdd8b, in a clean clone with an empty HOME, and it holds the same
 figures as the datasheet's Specification rows. Every row of the whole circuit is simulated
 on the drawn core, extracted by Magic with its parallel fingers merged, with the
 schematics of the bias and the buffer. The verdict of that run is SIGNOFF OPEN for
@@ -38,8 +38,9 @@ schematics of the bias and the buffer. The verdict of that run is SIGNOFF OPEN f
 `signoff/tetlo_core.toml`. "tt" is 1.8 V and 27 C over both bands and `vtune` ends (or over
 the mismatch samples where the row has them); the worst corner is signoff's pick over tt,
 ss_cold (1.7 V, -20 C, high R and C) and ff_hot (1.9 V, 85 C, low R and C).
-`model_agreement` compares the model in Icarus with the transistors. The crossings of the
-ranges are in `doc/crossings.rst`.
+`model_agreement` compares the model in Icarus with the transistors. A figure that a bench
+could give only as a bound reads "at most", and a row that is unmet and recorded as out of
+reach reads so. The crossings of the ranges are in `doc/crossings.rst`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -48,8 +49,8 @@ ranges are in `doc/crossings.rst`.
 | band_bottom | at most 2.38 GHz | 2.248 GHz | 2.336 GHz at ff_hot | met |
 | band_top | at least 2.5 GHz | 2.618 GHz | 2.542 GHz at ss_cold | met |
 | band_overlap | at least 10 MHz | 47.92 MHz | 34.87 MHz at ss_cold | met |
-| ccnf_suppression | at least 6 dB | not measured | not measured | not measured |
-| ccnf_suppression_mismatch | at least 6 dB | not measured | not measured | not measured |
+| ccnf_suppression | at least 6 dB | -14.78 dB | -16.49 dB at ss_cold | unmet, out of reach |
+| ccnf_suppression_mismatch | at least 6 dB | -17.74 to -12.29 dB, 10 samples | -17.74 dB at tt sample 2 | unmet, out of reach |
 | ccnf_phase_margin | at least 45 deg | 75.52 deg | 72.19 deg at ff_hot | met |
 | negative_resistance | at least 2 | 2.868 | 2.820 at ff_hot | met |
 | startup | at most 150 ns | 59.51 to 64.83 ns | 101.0 ns at ss_cold band=1 vtune=1.6 | met |
@@ -59,8 +60,8 @@ ranges are in `doc/crossings.rst`.
 | third_harmonic | at most -20 dBc | -45.94 to -42.88 dBc | -42.14 dBc at ff_hot band=0 vtune=0.2 | met |
 | supply_current | at most 16 mA | 8.203 to 8.223 mA | 8.223 mA at tt band=0 vtune=1.6 | met |
 | model_agreement | at most 1 % | 0.05533 % | 0.05533 % at tt | met |
-| phase_noise_1mhz | at most -112 dBc/Hz | -113.6 dBc/Hz | -113.0 dBc/Hz at ss_cold | met (stretch) |
-| phase_noise_10khz | at most -70 dBc/Hz | -63.75 dBc/Hz | -62.89 dBc/Hz at ss_cold | missed (stretch) |
+| phase_noise_1mhz | at most -112 dBc/Hz | -113.6 dBc/Hz | -113.1 dBc/Hz at ss_cold | met (stretch) |
+| phase_noise_10khz | at most -70 dBc/Hz | -63.75 dBc/Hz | -62.99 dBc/Hz at ss_cold | missed (stretch) |
 | ibias_off | at least 0.3 V | 0.6531 V | 0.3812 V at ss_cold | met |
 | idd_off | at most 10 uA | 0.5007 uA | 5.162 uA at ff_hot | met |
 | m1_drain_gate | at most 1.98 V | 1.202 to 1.350 V | 1.652 V at ff_hot band=0 vtune=0.2 | met |
@@ -75,22 +76,29 @@ The CCNF figure is the frequency shift per uA injected at the switching-device s
 `s`, against the same core with each level node `gl` held through a bench-only hold. A
 current at `s` reaches the loop's sensing resistor exactly as the channel current does, so
 a loop that samples the source current cannot hold the channel against it to first order.
-The row is out of reach in the lock and stays on `signoff/pending`. On the present core it
-reads -14.8 dB at tt and -9.4 dB at ff_hot, and at ss_cold, as in one of the ten mismatch
-samples, the held shift lies under eight times its resolution, so the bench stops without a
-figure and signoff reports the row as not measured. Over the other nine samples it reads
--12.3 to -16.6 dB. Before the slow loop and the clean hold it read +7.5 dB at tt and +6.9 to
-+7.8 dB over the samples, with a hold that left the held core a loop gain near 0.6.
+Both suppression rows are unmet and recorded as out of reach in the lock, with three
+records each in `doc/attempts/`, and stay on `signoff/pending`. On the present core the row
+reads -14.8 dB at tt, -16.5 dB at ss_cold and -9.4 dB at ff_hot, and -12.3 to -17.7 dB over
+the ten mismatch samples. Where the held shift lies under eight times the run's resolution
+and the CCNF shift above that limit, the ccnf bench prints the suppression as the upper
+bound 20 log(8 x resolution / CCNF shift) with `upper_bound_s = 1`, and the tables read it
+as "at most". No run of this CI run needed the bound. Before the slow loop and the clean
+hold the row read +7.5 dB at tt and +6.9 to +7.8 dB over the samples, with a hold that left
+the held core a loop gain near 0.6.
 
-What the loop is for holds: the low-frequency current noise into the tank is 8.8 to 10.1 dB
-lower with CCNF than held (`ccnf_noise`), and the close-in phase noise by frequency
-sensitivity is 11.9 to 17.6 dB lower (`ccnf_closein`), -84.9 dBc/Hz at 10 kHz at tt in band
-0 against -67.4 held. The method, the sources and their shares at the three corners are in
-`doc/phase_noise.rst`. The varactor-gate bias stays 6 dB below the core's own sources at tt
-and ss_cold but not at ff_hot, where the varactor's C-V step lies near `vtune` 0.9 V
-(`varactor_bias_share`, pending with its attempts in `doc/attempts.rst`). The stretch rows
-are Leeson estimates from `.noise` with the coil's Q, and gate nothing. The 10 kHz one reads
-about 21 dB above the sensitivity estimate, because it takes the tank current's noise at
+What the loop is for holds. The low-frequency current noise into the tank is 8.8 to 10.1 dB
+lower with CCNF than held (`ccnf_noise`), and the phase noise from the low-frequency sources
+by frequency sensitivity is 11.9 to 17.6 dB lower (`ccnf_closein`). The close-in figure at
+audio offsets is the total of that sum and the carrier's own white noise, a 1/f^2 part of
+-76.7 to -77.3 dBc/Hz at 10 kHz. The total at 10 kHz is -75.3 to -76.8 dBc/Hz with CCNF and
+-65.3 to -72.5 held over the corners and bands, so CCNF's benefit in the total is 4.2 to
+10.0 dB (9.4 dB at tt in band 0, the least at ff_hot in band 1, where the held sum lies
+close to the carrier part). The method, the sources and their shares at the three corners
+are in `doc/phase_noise.rst`. The varactor-gate bias stays 6 dB below the core's own
+sources at tt and ss_cold but not at ff_hot, where the varactor's C-V step lies near
+`vtune` 0.9 V (`varactor_bias_share`, pending with its attempts in `doc/attempts.rst`). The
+stretch rows are Leeson estimates from `.noise` with the coil's Q, and gate nothing. The
+10 kHz one reads about 12 dB above the total, because it takes the tank current's noise at
 the operating point through the resonator instead of the frequency shifts.
 
 `model_agreement` is the worst of the four band ends, the model in Icarus against the whole
@@ -99,14 +107,11 @@ circuit, both at tt: 0.055%. The same comparison at ss_cold and ff_hot reads at 
 
 The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS in the same run):
 zero DRC errors in Magic and KLayout, an LVS match, and an area of 40,198 um2. The whole
-`.ci/run` took 17.5 minutes (1047 s) of wall time on 8 cores: 305 tests passed and 0 failed,
-SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23 rows, the three others on
-`signoff/pending`, both faults caught) and SIGNOFF PASS for `signoff/tetlo_core.toml`. The
-CI run before it, on commit 7591bd2, took 23.0 minutes with the ccnf deck at a 2 ps step
-(`doc/failures.rst`). Commit a2cb6bf then mended the datasheet script and tidied the
-closein and noise measurements without changing a figure: its `.ci/run` on a clean clone
-with an empty HOME took 17.3 minutes (1040 s), 306 tests passed and 0 failed, the same two
-verdicts, and a `spec/values.csv` identical to the run on f71bdb2.
+`.ci/run` took 11.4 minutes (685 s) of wall time on 8 cores: 338 tests passed and 0 failed,
+SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23 rows, the two suppression rows unmet and out
+of reach and `varactor_bias_share` on `signoff/pending`, both faults caught) and SIGNOFF
+PASS for `signoff/tetlo_core.toml`. The earlier CI runs, on commits 7591bd2 and f71bdb2,
+took 23.0 and 17.5 minutes.
 
 ## Pins
 
@@ -183,7 +188,7 @@ at typical, printing its figures:
     make typical
 
 It leaves out the mismatch samples, and it exits non-zero while a row misses at tt. At
-present ccnf_suppression misses there; it is on `signoff/pending`.
+present ccnf_suppression misses there; it is out of reach and on `signoff/pending`.
 
 The tests (measurement code, the model's Icarus testbench and parameter extraction, the
 datasheet script, finger merging, and the kit-device and probe checks of the netlists):
@@ -211,7 +216,7 @@ logs of a whole sign-off run under `build/signoff`.
 | negres | negative_resistance | AC admittance of the IP and of its passive tank parts, differential and common mode, both bands and vtune ends |
 | loop | ccnf_phase_margin, ccnf_hold | T = H_held/H_free - 1 from the drop across Rr with a current at `t`, the gate held ideally; the same with the bench hold on `gl` gives the held core's loop gain, whose largest ratio to the free one from 1 kHz to 1 MHz is row ccnf_hold |
 | noise | phase_noise_1mhz, phase_noise_10khz, ccnf_noise | `.noise` of the tank current with the loop free and held, a power law plus a white floor fitted below 1 MHz, and Leeson's expression (estimates) |
-| closein | ccnf_closein, varactor_bias_share | the oscillating circuit with each low-frequency source stepped in turn (thresholds of M1 and M3, currents across the resistors, the enabled rail), free and held; the shifts weighted by each source's own density give the phase noise at 10 and 100 kHz (estimates, `doc/phase_noise.rst`) |
+| closein | ccnf_closein, varactor_bias_share | the oscillating circuit with each low-frequency source stepped in turn (thresholds of M1 and M3, currents across the resistors, the enabled rail), free and held; the shifts weighted by each source's own density give the phase noise of the low-frequency sources at 10 and 100 kHz, and a `.noise` run at the operating point the carrier's 1/f^2 part, which together give the total (estimates, `doc/phase_noise.rst`) |
 | model | model_agreement, model_agreement_corners | command bench: settled block transients of the drawn core give the model's parameters, Icarus runs the model, settled whole-circuit transients give the band ends |
 | core (core configuration) | core_negative_resistance | admittance of the drawn core alone with the buffer's and the wiring's estimated loads |
 
@@ -238,7 +243,8 @@ checks against the schematic and against Magic's capacitance.
 - `doc/datasheet.md`: the datasheet, generated by `make datasheet` from a whole sign-off run.
 - `doc/design_review.rst`: the review findings, their fixes and present results.
 - `doc/crossings.rst`: the crossing runs, first cut and present design.
-- `doc/phase_noise.rst`: the two phase-noise estimates, their sources and shares.
-- `doc/attempts.rst`: the recorded attempts at missed limits, with the analysis.
+- `doc/phase_noise.rst`: the phase-noise estimates, the total close-in figure, its sources and shares.
+- `doc/attempts.rst`: the recorded attempts at missed limits, with the analysis; `doc/attempts/`
+  holds the records of the two suppression rows that the lock names.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `layout/README.md`: floorplan, layers and labels of the drawn core.

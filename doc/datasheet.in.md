@@ -304,7 +304,7 @@ rows are out of reach. The noise ratio compares the low-frequency tank current n
 |---|---|---|---|
 | Shift for a current at `s`, gates held (Hz/uA) | {{corners ccnf - held_hz_per_ua_s 3}} |
 | Shift for a current at `s`, CCNF (Hz/uA) | {{corners ccnf - ccnf_hz_per_ua_s 3}} |
-| Suppression at `s` (dB) | {{corners ccnf - suppression_s_db 2 upper_bound_s}} |
+| Suppression at `s` (dB) | {{corners ccnf - suppression_s_db 3 upper_bound_s}} |
 | Shift for a current at `t`, gates held (Hz/uA) | {{corners ccnf - held_hz_per_ua_t 3 noted}} |
 | Shift for a current at `t`, CCNF (Hz/uA) | {{corners ccnf - ccnf_hz_per_ua_t 3 noted}} |
 | Suppression at `t` (dB) | {{corners ccnf - suppression_t_db 3 noted}} |

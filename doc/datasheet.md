@@ -18,19 +18,23 @@ inverters.
 The core (`tetlo_core`) contains two mirrored CCNF halves, their gate loads and the tuning
 network, and is the drawn and extracted part of the IP. In each half the switching device
 M1 (nfet_01v8, 160/0.15 um) carries the tank node on its drain. Its source current flows
-through the sampling resistor Rr (271 ohm, res_generic_po) and the tail resistor Rt
-(12.5 ohm) to vss. The feedback device M3 (nfet_01v8, 200/0.5 um) has its gate on the
-source node `s` and its source on the tail node `t`, so its gate-source voltage is the drop
-across Rr. M3 pulls the gate node `g` down against an 8.1 kohm load from the enabled rail
-and so holds the current through Rr near 2.1 mA at tt. The loop suppresses the switching
-device's own gate-referred noise by its loop gain (the CCNF paper in Korean, "A 5.5 GHz VCO with
-Low-Frequency Noise Suppression", Section II, equation 1).
+through the sampling resistor Rr (305 ohm, res_generic_po) and the tail resistor Rt
+(12.5 ohm) to vss. The feedback device M3 (nfet_01v8, 300/2 um) has its gate on the source
+node `s` and its source on the tail node `t`, so its gate-source voltage is the drop across
+Rr. M3 pulls its own level node `gl` down against an 8.1 kohm load from the enabled rail, and
+`gl` reaches the RF gate `g` through Rd (about 0.6 kohm). A 50/20 um MOS capacitor on `gl`
+sets the loop's dominant pole, so the loop is slow and stays off the gate at the carrier. The
+loop holds the current through Rr near 2 mA at tt and suppresses the switching device's own
+gate-referred noise by its loop gain (the CCNF paper in Korean, "A 5.5 GHz VCO with
+Low-Frequency Noise Suppression", Section II, equation 1). M3's gate area is 25 times M1's,
+so its own flicker noise, which the loop passes as M1's would pass without it, lies well
+below M1's.
 
-The Colpitts divider is Cf (1.37 pF, drain to `s`) over C2 (0.72 pF, `s` to vss), which
-puts about 0.4 of the drain swing on `s`. Each gate is also driven from the opposite tank
-node through Cx (0.73 pF), which gives most of the negative conductance and makes the
-common mode lossy. The coil has no mutual coupling in the bench model, so the core alone
-must reject the common mode.
+The Colpitts divider is Cf (1.17 pF, drain to `s`) over C2 (5/5 um MIM) and M3's gate,
+which puts about a quarter of the drain swing on `s`. Each gate is also driven from the
+opposite tank node through Cx (0.73 pF), which gives most of the negative conductance and
+makes the common mode lossy. The coil has no mutual coupling in the bench model, so the
+core alone must reject the common mode.
 
 Note that a current injected at `s` reaches Rr exactly as the channel current does. The
 loop therefore cannot hold the channel current against such a current to first order, and
@@ -104,7 +108,7 @@ The benches run at three corners.
 
 The figures below come from this run:
 
-> .ci/run on commit f71bdb2, in a clean clone with an empty HOME
+> .ci/run on commit 65cdd8b, in a clean clone with an empty HOME
 
 Each table names the bench that printed it and the netlist it was taken from. Figures
 marked as extracted layout are simulated on the extracted layout of tetlo_core with the schematics of tetlo_bias and tetlo_buffer. Figures marked as model come
@@ -240,70 +244,96 @@ ngspice has no periodic noise analysis, so the phase noise is estimated in two w
 noise bench runs `.noise` of the tank current and applies Leeson's expression with the
 coil's Q to the carrier of a settled transient. The closein bench steps each low-frequency
 noise source of the oscillating circuit, reads the frequency shift per unit of the source,
-and sums the shifts weighted by each source's own density. The held figures are the same
-core with the level node `gl` of each half held at its bias through a bench-only hold,
-which stands in for a core without the loop, in the way that the CCNF paper compares its
-core with a conventional one (Section III, Table 1). All figures are at `vtune` 0.9 V.
+and sums the shifts weighted by each source's own density. That sum holds only the sources
+that move the frequency, so the bench adds the carrier's own white noise as a 1/f^2 part,
+Leeson's expression with the thermal noise factor from a `.noise` run of its own at the
+operating point. The total of the two parts is the close-in figure at audio offsets. The
+held figures are the same core with the level node `gl` of each half held at its bias
+through a bench-only hold, which stands in for a core without the loop, in the way that the
+CCNF paper compares its core with a conventional one (Section III, Table 1). All figures
+are at `vtune` 0.9 V.
 
 ![Phase noise against offset](phase_noise.png)
 
-The plot is at tt in band 0. Below the loop's crossover the sensitivity estimate is the one
-that holds, and the Leeson estimate is kept for 1 MHz.
+The plot is at tt in band 0. Below the loop's crossover the closein total is the figure that
+holds, and the Leeson estimate is kept for 1 MHz.
 
-| Phase noise estimate (dBc/Hz) | tt | ss_cold | ff_hot |
+| Total close-in phase noise (dBc/Hz, dB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 MHz offset, CCNF | -113.6 | -113.0 | -113.8 |
-| 1 MHz offset, gates held | -111.0 | -111.4 | -110.9 |
-| 10 kHz offset, CCNF | -63.7 | -62.9 | -63.7 |
-| 10 kHz offset, gates held | -53.0 | -53.8 | -52.8 |
+| 10 kHz, band 0, CCNF | -76.3 | -75.3 | -76.5 |
+| 10 kHz, band 0, gates held | -66.9 | -65.3 | -69.5 |
+| 100 kHz, band 0, CCNF | -96.69 | -96.28 | -96.64 |
+| 100 kHz, band 0, gates held | -93.07 | -91.80 | -94.52 |
+| 10 kHz, band 1, CCNF | -76.7 | -76.0 | -76.8 |
+| 10 kHz, band 1, gates held | -69.9 | -67.9 | -72.5 |
+| CCNF benefit in the total at 10 kHz, band 0 | 9.37 | 10.0 | 6.95 |
+| CCNF benefit in the total at 10 kHz, band 1 | 6.80 | 8.07 | 4.24 |
+
+| Parts of the total (dBc/Hz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Carrier 1/f^2 part at 10 kHz, band 0 | -76.9 | -76.7 | -77.1 |
+| Carrier 1/f^2 part at 10 kHz, band 1 | -77.3 | -77.1 | -77.3 |
+| Sensitivity sum at 10 kHz, band 0, CCNF | -84.9 | -81.0 | -85.4 |
+| Sensitivity sum at 10 kHz, band 0, gates held | -67.4 | -65.6 | -70.4 |
+| Sensitivity sum at 100 kHz, band 0, CCNF | -110.0 | -106.9 | -106.9 |
+| Sensitivity sum at 100 kHz, band 0, gates held | -95.40 | -93.50 | -98.03 |
+| Sensitivity sum at 10 kHz, band 1, CCNF | -85.9 | -82.4 | -86.2 |
+| Sensitivity sum at 10 kHz, band 1, gates held | -70.8 | -68.5 | -74.3 |
+
+| Low-frequency sources at 10 kHz (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CCNF benefit on the low-frequency sources, band 0 | 17.6 | 15.4 | 15.0 |
+| CCNF benefit on the low-frequency sources, band 1 | 15.1 | 14.0 | 11.9 |
+| Varactor-gate bias below the core, band 0 | 9.68 | 36.7 | -2.06 |
+| Varactor-gate bias below the core, band 1 | 11.4 | 41.3 | 0.0249 |
+
+Source: extracted layout, closein bench, estimates. The carrier part is the same with the
+gates held, since the loop barely moves the carrier-band noise. The row ccnf_closein, the
+benefit on the low-frequency sources, is met, and the row
+varactor_bias_share is unmet. The sources' shares at each corner
+are tabled in `doc/phase_noise.rst`.
+
+| Leeson estimate (dBc/Hz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 MHz offset, CCNF | -113.6 | -113.1 | -113.7 |
+| 1 MHz offset, gates held | -111.0 | -111.5 | -110.8 |
+| 10 kHz offset, CCNF | -63.7 | -63.0 | -63.6 |
+| 10 kHz offset, gates held | -53.0 | -53.9 | -52.7 |
 
 Source: extracted layout, noise bench, band 0, estimates. The stretch row at 1 MHz is
 met, and the stretch row at 10 kHz is missed.
 
-| Sensitivity estimate (dBc/Hz, dB) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 10 kHz, band 0, CCNF | -84.9 | -81.0 | -85.4 |
-| 10 kHz, band 0, gates held | -67.4 | -65.6 | -70.4 |
-| 100 kHz, band 0, CCNF | -110.0 | -106.9 | -106.9 |
-| 100 kHz, band 0, gates held | -95.40 | -93.50 | -98.03 |
-| 10 kHz, band 1, CCNF | -85.9 | -82.4 | -86.2 |
-| 10 kHz, band 1, gates held | -70.8 | -68.5 | -74.3 |
-| CCNF benefit at 10 kHz, band 0 | 17.6 | 15.4 | 15.0 |
-| CCNF benefit at 10 kHz, band 1 | 15.1 | 14.0 | 11.9 |
-| Varactor-gate bias below the core, band 0 | 9.68 | 36.7 | -2.06 |
-| Varactor-gate bias below the core, band 1 | 11.4 | 41.3 | 0.0249 |
-
-Source: extracted layout, closein bench, estimates. The row ccnf_closein is
-met, and the row varactor_bias_share is unmet.
-The sources' shares at each corner are tabled in `doc/phase_noise.rst`.
-
 ### CCNF
 
 The ccnf bench injects a slow current staircase into `s` (and into `t`) of both halves and
-reads the frequency shift per uA, with the loop and with each gate held. The suppression is
-the held shift over the shift with CCNF. The noise ratio compares the low-frequency tank
-current noise at 10 kHz with the gates held and with the loop.
+reads the frequency shift per uA, with the loop and with each level node held. The
+suppression is the held shift over the shift with CCNF. Where the held shift lies under
+eight times the run's resolution and the CCNF shift above that limit, the suppression is
+given as an upper bound, 20 log(8 x resolution / CCNF shift), and the table reads "at
+most". A current at `s` reaches Rr as the channel current does, so a loop that samples the
+source current cannot hold the channel against it to first order, and both suppression
+rows are out of reach. The noise ratio compares the low-frequency tank current noise at
+10 kHz with the gates held and with the loop.
 
 | CCNF figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Shift for a current at `s`, gates held (Hz/uA) | 2389 | no figure, see note | 2595 |
-| Shift for a current at `s`, CCNF (Hz/uA) | -13094 | no figure, see note | -7682 |
-| Suppression at `s` (dB) | -15 | no figure, see note | -9.4 |
-| Shift for a current at `t`, gates held (Hz/uA) | 2451 | not judged, see note | 1590 |
-| Shift for a current at `t`, CCNF (Hz/uA) | 480 | not judged, see note | 313 |
-| Suppression at `t` (dB) | 14.2 | not judged, see note | 14.1 |
+| Shift for a current at `s`, gates held (Hz/uA) | 2389 | -3519 | 2595 |
+| Shift for a current at `s`, CCNF (Hz/uA) | -13094 | -23504 | -7682 |
+| Suppression at `s` (dB) | -14.8 | -16.5 | -9.43 |
+| Shift for a current at `t`, gates held (Hz/uA) | 2451 | 3560 | 1590 |
+| Shift for a current at `t`, CCNF (Hz/uA) | 480 | 794 | 313 |
+| Suppression at `t` (dB) | 14.2 | 13.0 | 14.1 |
 | Held-over-CCNF noise ratio at 10 kHz (dB) | 10 | 8.8 | 10 |
 | Loop phase margin (deg) | 75.5 | 83.7 | 72.2 |
 | Low-frequency loop gain (dB) | 21.8 | 32.1 | 18.7 |
 
 Notes printed by the ccnf bench:
 
-- ss_cold: tail site not judged, site t: held shift below 8 x resolution (3560 against 628.9 Hz/uA)
-- ss_cold: the bench stopped: site s: held shift below 8 x resolution (-3519 against 629.3 Hz/uA)
+No run of the ccnf bench printed a note.
 
 Source: extracted layout, ccnf, noise and loop benches. The suppression row at `s` is
-not measured, the row over the mismatch samples is
-not measured, and the noise ratio row is met.
+unmet and out of reach, the row over the mismatch samples is
+unmet and out of reach, and the noise ratio row is met.
 
 | Negative conductance over tank loss | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -391,8 +421,8 @@ missed. A binding row that fails is printed as unmet.
 | band_bottom | at most 2.38 GHz | 2.248 GHz | 2.336 GHz at ff_hot | met |
 | band_top | at least 2.5 GHz | 2.618 GHz | 2.542 GHz at ss_cold | met |
 | band_overlap | at least 10 MHz | 47.92 MHz | 34.87 MHz at ss_cold | met |
-| ccnf_suppression | at least 6 dB | not measured | not measured | not measured |
-| ccnf_suppression_mismatch | at least 6 dB | not measured | not measured | not measured |
+| ccnf_suppression | at least 6 dB | -14.78 dB | -16.49 dB at ss_cold | unmet, out of reach |
+| ccnf_suppression_mismatch | at least 6 dB | -17.74 to -12.29 dB, 10 samples | -17.74 dB at tt sample 2 | unmet, out of reach |
 | ccnf_phase_margin | at least 45 deg | 75.52 deg | 72.19 deg at ff_hot | met |
 | negative_resistance | at least 2 | 2.868 | 2.820 at ff_hot | met |
 | startup | at most 150 ns | 59.51 to 64.83 ns | 101.0 ns at ss_cold band=1 vtune=1.6 | met |
@@ -402,8 +432,8 @@ missed. A binding row that fails is printed as unmet.
 | third_harmonic | at most -20 dBc | -45.94 to -42.88 dBc | -42.14 dBc at ff_hot band=0 vtune=0.2 | met |
 | supply_current | at most 16 mA | 8.203 to 8.223 mA | 8.223 mA at tt band=0 vtune=1.6 | met |
 | model_agreement | at most 1 % | 0.05533 % | 0.05533 % at tt | met |
-| phase_noise_1mhz | at most -112 dBc/Hz | -113.6 dBc/Hz | -113.0 dBc/Hz at ss_cold | met (stretch) |
-| phase_noise_10khz | at most -70 dBc/Hz | -63.75 dBc/Hz | -62.89 dBc/Hz at ss_cold | missed (stretch) |
+| phase_noise_1mhz | at most -112 dBc/Hz | -113.6 dBc/Hz | -113.1 dBc/Hz at ss_cold | met (stretch) |
+| phase_noise_10khz | at most -70 dBc/Hz | -63.75 dBc/Hz | -62.99 dBc/Hz at ss_cold | missed (stretch) |
 | ibias_off | at least 0.3 V | 0.6531 V | 0.3812 V at ss_cold | met |
 | idd_off | at most 10 uA | 0.5007 uA | 5.162 uA at ff_hot | met |
 | m1_drain_gate | at most 1.98 V | 1.202 to 1.350 V | 1.652 V at ff_hot band=0 vtune=0.2 | met |
