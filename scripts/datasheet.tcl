@@ -393,6 +393,32 @@ proc sheet::pointtable {kind} {
         "|---|---|[string repeat ---| [llength $heading]]"] $lines
 }
 
+# band, vtune and vco gain of every ism channel in the band that the reach rule picks, from the
+# model bench's channel table at each corner that has a model run
+proc sheet::channeltable {} {
+    set found [sheet::modelcorners]
+    set heading "| Channel (MHz) |"
+    set rule "|---|"
+    foreach corner $found {
+        append heading " $corner band | $corner vtune (V) | $corner gain (MHz/V) |"
+        append rule "---|---|---|"
+    }
+    set lines [list $heading $rule]
+    for {set mhz 2402} {$mhz <= 2480} {incr mhz} {
+        set line "| $mhz |"
+        foreach corner $found {
+            set band [sheet::figure model $corner channel_${mhz}_band]
+            if {$band ni {0 1}} {
+                error "channel $mhz at $corner: band $band is neither 0 nor 1"
+            }
+            append line " $band | [sheet::number [sheet::figure model $corner channel_${mhz}_vtune_v] 3]\
+                | [sheet::number [sheet::figure model $corner channel_${mhz}_gain_mhz_per_v] 3] |"
+        }
+        lappend lines [regsub -all {\s+\|} $line { |}]
+    }
+    return $lines
+}
+
 # the run folder of a values.csv place: "tt sample 2" is tt_sample_2
 proc sheet::runname {where} {
     regsub -all {[ =]} [string trim $where] _
@@ -536,6 +562,7 @@ proc sheet::fill {placeholder} {
     set shapes {
         label {0 0} fig {3 4} corners {3 5} status {1 1} verdict {1 1} check {3 3} report {2 3}
         netlist {1 1} origin {1 1} notes {1 1} modelcorners {0 0} points {1 1} results {0 0}
+        channels {0 0}
     }
     if {![dict exists $shapes $kind]} {
         error "unknown placeholder {{$placeholder}}"
@@ -593,6 +620,7 @@ proc sheet::fill {placeholder} {
         modelcorners {sheet::join_corners [sheet::modelcorners]}
         points {join [sheet::pointtable [lindex $arguments 0]] \n}
         results {join [sheet::results] \n}
+        channels {join [sheet::channeltable] \n}
     }
 }
 

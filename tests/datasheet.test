@@ -240,6 +240,37 @@ test datasheet-status-reach {a row's status names a row out of reach} -setup fre
     sheet::expand "{{status ccnf_suppression_mismatch}}, {{status ccnf_noise}}"
 } -result {unmet and out of reach, unmet}
 
+# channel table
+
+proc channelcase {{skip {}}} {
+    set dir [copied]
+    set channel [open [file join $dir signoff tetlo spec model tt command.log] a]
+    for {set mhz 2402} {$mhz <= 2480} {incr mhz} {
+        if {$mhz == $skip} {
+            continue
+        }
+        set band [expr {$mhz < 2417 ? 1 : 0}]
+        puts $channel "channel_${mhz}_band = $band"
+        puts $channel "channel_${mhz}_vtune_v = [expr {0.3 + ($mhz - 2402) * 0.01}]"
+        puts $channel "channel_${mhz}_gain_mhz_per_v = [expr {100.0 + $mhz - 2402}]"
+    }
+    close $channel
+    return $dir
+}
+
+test datasheet-channels {one line per channel with band, vtune and gain at each model corner} -body {
+    set dir [channelcase]
+    set lines [sheet::channeltable]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 17] [lindex $lines end]
+} -cleanup {file delete -force $dir} -result [list 81 \
+    {| Channel (MHz) | tt band | tt vtune (V) | tt gain (MHz/V) |} \
+    {| 2402 | 1 | 0.300 | 100 |} {| 2417 | 0 | 0.450 | 115 |} {| 2480 | 0 | 1.08 | 178 |}]
+
+test datasheet-channels-missing {a channel that the model run did not print fails} -body {
+    set dir [channelcase 2440]
+    sheet::channeltable
+} -cleanup {file delete -force $dir} -returnCodes error -match glob -result {missing figure channel_2440_band in */model/tt/command.log}
+
 # model bench points
 
 test datasheet-curve {block points sorted by vtune} -setup fresh -body {
