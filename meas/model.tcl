@@ -1,8 +1,10 @@
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] model_analysis.tcl]
+source [file join [file dirname [info script]] channel_analysis.tcl]
 
 set points {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
 set ends {lo 0.2 hi 1.6}
+set holds [list $channel::low $channel::high]
 set bands {0 1}
 
 proc transient {length live limit} {
@@ -21,7 +23,7 @@ proc record {name band vtune} {
 }
 
 proc main {} {
-    global dir base points ends bands
+    global dir base points ends holds bands
     set dir [meas::setting SIGNOFF_DIR]
     set corner [meas::setting SIGNOFF_CORNER]
     set vdd [meas::setting SIGNOFF_VDD]
@@ -47,12 +49,12 @@ proc main {} {
     simulate temperature block [dict create header $warm] \
         $bands $vtunes [transient 100n i(vdd) 1m] {v(tank_p) v(tank_n)}
 
-    # start-up, core admittance and whole circuit at the band ends
+    # start-up and core admittance at the band ends, whole circuit at the band ends and hold levels
     simulate startup startup {} $bands $vtunes [transient 160n i(vdd) 1m] {v(vdd_en) v(tank_p) v(tank_n)}
     set admittance [join [list op [model::live i(vtp) 1m] "ac lin 401 1g 5g" \
         "let ydiff = (i(vtn) - i(vtp)) / 2" "settype notype ydiff"] \n]
     simulate ac ac {} $bands $vtunes $admittance ydiff
-    simulate circuit circuit {} $bands $vtunes [transient 100n i(vref) 100u] {v(tank_p) v(tank_n)}
+    simulate circuit circuit {} $bands [concat $vtunes $holds] [transient 100n i(vref) 100u] {v(tank_p) v(tank_n)}
 
     set params [dict create corner $corner inductance $model::inductance resistance $model::resistance \
         vdd0 $vdd temp0 $temp vtune $points]
@@ -77,6 +79,9 @@ proc main {} {
             set c_ac($name) [model::ac [record ac $band $vtune] [dict get $base_run f]]
             set circuit($name) [dict get [model::block [record circuit $band $vtune]] f]
         }
+        foreach vtune $holds {
+            set circuit(b${band}_[model::hold $vtune]) [dict get [model::block [record circuit $band $vtune]] f]
+        }
     }
 
     # buffer driven by the band 0 oscillation at vtune 0.9
@@ -94,7 +99,7 @@ proc main {} {
 
     # the model in icarus, every 0.1 V
     set parameter_file [model::write [file join $dir tetlo_vco.par] $params]
-    model::read $parameter_file
+    set written [model::read $parameter_file]
     set lines {}
     set steps {}
     for {set k 2} {$k <= 16} {incr k} {
@@ -171,6 +176,62 @@ proc main {} {
     }
     meas::print interp_pct [pick::max [list [model::interp [dict get $params cap0]] [model::interp [dict get $params cap1]]]]
     meas::print lo_gain [dict get $params lo_gain]
+
+    # hold levels, model against the transistors
+    set model_holds [dict create]
+    set circuit_holds [dict create]
+    foreach band $bands {
+        foreach vtune $holds {
+            if {![dict exists $model $band $vtune]} {
+                error "no model result at band $band, vtune $vtune"
+            }
+            set name b${band}_[model::hold $vtune]
+            dict set model_holds $name [dict get $model $band $vtune]
+            dict set circuit_holds $name $circuit($name)
+        }
+    }
+    foreach name [dict keys $circuit_holds] {
+        meas::print f_circuit_${name}_ghz [expr {1e-9 * [dict get $circuit_holds $name]}]
+        meas::print f_model_${name}_ghz [expr {1e-9 * [dict get $model_holds $name]}]
+    }
+    meas::print hold_error_pct [model::mismatch $model_holds $circuit_holds]
+
+    # reach of the transistors at the hold levels
+    set reach [dict create]
+    foreach band $bands {
+        dict set reach $band [lmap vtune $holds {dict get $circuit_holds b${band}_[model::hold $vtune]}]
+    }
+    meas::print hold_overlap_mhz [expr {1e-6 * [channel::overlap $reach]}]
+    meas::print hold_coverage_mhz [expr {1e-6 * [channel::coverage $reach]}]
+
+    # The tcl evaluation is checked against the model's freq output at every step first,
+    # because the channel table inverts that evaluation.
+    set outputs [model::results [file join $dir model_freq.txt] 6]
+    foreach band $bands {
+        foreach vtune $steps {
+            set own [channel::at $written $band $vtune]
+            set expected [dict get $outputs $band $vtune]
+            if {abs($own - $expected) > 1e-8 * $expected} {
+                error [format "channel table reads %.9e Hz at band %d, vtune %s, the model %.9e Hz" \
+                    $own $band $vtune $expected]
+            }
+        }
+    }
+
+    # channel table from the written parameters
+    set table [channel::table $written]
+    dict for {mhz row} $table {
+        meas::print channel_${mhz}_band [dict get $row band]
+        meas::print channel_${mhz}_vtune_v [dict get $row vtune]
+        meas::print channel_${mhz}_gain_mhz_per_v [expr {1e-6 * [dict get $row gain]}]
+    }
+    set summary [channel::summary $table]
+    meas::print channel_vtune_min_v [dict get $summary vtune_min]
+    meas::print channel_vtune_max_v [dict get $summary vtune_max]
+    meas::print channel_vtune_margin_v [dict get $summary vtune_margin]
+    meas::print channel_gain_min_mhz_per_v [expr {1e-6 * [dict get $summary gain_min]}]
+    meas::print channel_gain_max_mhz_per_v [expr {1e-6 * [dict get $summary gain_max]}]
+    meas::print channel_gain_spread [dict get $summary gain_spread]
 }
 
 if {[catch main message]} {

@@ -147,6 +147,11 @@ proc model::token {vtune} {
     string map {. p} v[format %.1f $vtune]
 }
 
+# hold level token of the figure names (0.3 is h0p3)
+proc model::hold {vtune} {
+    string map {. p} h[format %.1f $vtune]
+}
+
 # parameter file
 
 proc model::Count {count points} {
@@ -336,8 +341,8 @@ proc model::buffer {path {window 5e-9}} {
         cm [expr {0.5 * ([wave::mean $t $p $ta $tb] + [wave::mean $t $n $ta $tb])}]
 }
 
-# harness lines (band vtune vdd temp frequency amplitude freq), keyed by band and vtune
-proc model::results {path} {
+# harness lines (band vtune vdd temp frequency amplitude freq), one column keyed by band and vtune
+proc model::results {path {column 4}} {
     if {![file isfile $path]} {
         error "missing file $path"
     }
@@ -356,7 +361,7 @@ proc model::results {path} {
             }
         }
         lassign $words band vtune
-        dict set result $band [format %.1f $vtune] [lindex $words 4]
+        dict set result $band [format %.1f $vtune] [lindex $words $column]
     }
     return $result
 }

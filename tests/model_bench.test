@@ -5,6 +5,7 @@ set tests [file dirname [file normalize [info script]]]
 source [file join $tests cases gen.tcl]
 source [file join $tests cases model_gen.tcl]
 source [file join [file dirname $tests] meas model_analysis.tcl]
+source [file join [file dirname $tests] meas channel_analysis.tcl]
 
 set dir [gen::tempdir]
 set pi [expr {acos(-1)}]
@@ -230,6 +231,46 @@ test model-results-1 {harness lines keyed by band and vtune} -body {
 test model-results-2 {a garbled harness line fails} -body {
     model::results [gen::store [file join $dir garbled.txt] "0 0.2000 1.8000 27.0000 2.3886e+09\n"]
 } -returnCodes error -match glob -result {*unparsable line*}
+
+test model-results-3 {the model's own freq column} -body {
+    set path [gen::store [file join $dir freq.txt] \
+        "0 0.3000 1.8000 27.0000 2.398000012e+09 8.6e-01 2.397983712e+09\n1 1.5000 1.8000 27.0000 2.435360004e+09 7.4e-01 2.435363712e+09\n"]
+    set result [model::results $path 6]
+    list [dict get $result 0 0.3] [dict get $result 1 1.5]
+} -result {2.397983712e+09 2.435363712e+09}
+
+# hold levels
+
+test model-hold-1 {hold level tokens} -body {
+    lmap v {0.3 1.5} {model::hold $v}
+} -result {h0p3 h1p5}
+
+test model-hold-2 {the hold error is the worst of the four, as at the band ends} -body {
+    set model {b0_h0p3 2.3976e9 b0_h1p5 2.6052e9 b1_h0p3 2.256e9 b1_h1p5 2.435e9}
+    set reference {b0_h0p3 2.4e9 b0_h1p5 2.6e9 b1_h0p3 2.256e9 b1_h1p5 2.435e9}
+    gen::near [model::mismatch $model $reference] 0.2 1e-9
+} -result ok
+
+# With band 0 at 2398 to 2617 MHz and band 1 at 2256 to 2435 MHz, band 1 takes the channels up to
+# 2416 MHz and band 0 the rest. At 2416 MHz the margins are 19 (band 1) and 18 MHz, at 2417 MHz
+# 18 and 19 MHz, and every other channel has more, so the coverage is 19 MHz. The overlap is
+# 2435 - 2398 = 37 MHz.
+test model-hold-3 {overlap and coverage at the hold levels} -body {
+    set reach {0 {2398e6 2617e6} 1 {2256e6 2435e6}}
+    list [expr {1e-6 * [channel::overlap $reach]}] [expr {1e-6 * [channel::coverage $reach]}]
+} -result {37.0 19.0}
+
+# a 10 MHz gap from 2420 to 2430 MHz: 2425 MHz lies 5 MHz outside both bands
+test model-hold-4 {a gap between the bands gives a negative overlap and coverage} -body {
+    set reach {0 {2430e6 2600e6} 1 {2300e6 2420e6}}
+    list [expr {1e-6 * [channel::overlap $reach]}] [expr {1e-6 * [channel::coverage $reach]}]
+} -result {-10.0 -5.0}
+
+# 2480 MHz is 3 MHz above band 0's top and 2402 MHz 2 MHz below band 1's bottom
+test model-hold-5 {the coverage runs from 2402 to 2480 MHz} -body {
+    list [expr {1e-6 * [channel::coverage {0 {2420e6 2477e6} 1 {2404e6 2450e6}}]}] \
+        [expr {1e-6 * [channel::coverage {0 {2420e6 2490e6} 1 {2404e6 2450e6}}]}]
+} -result {-3.0 -2.0}
 
 test model-retemp-1 {the header copy has its temperature changed and nothing else} -body {
     set header [gen::store [file join $dir header.spice] ".option seed=1\n.temp 27\n.param vdd=1.8\n"]
