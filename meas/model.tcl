@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] model_analysis.tcl]
 source [file join [file dirname [info script]] channel_analysis.tcl]
 
-set points {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
+set points {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
 set ends {lo 0.2 hi 1.6}
 set holds [list $channel::low $channel::high]
 set bands {0 1}
