@@ -2,7 +2,8 @@ module tetlo_bandcal #(
     parameter int COUNT_WIDTH = 13,
     parameter int TIMER_WIDTH = 13,
     parameter int WINDOW = 4096,
-    parameter int SETTLE = 1024,
+    // 64 us, over six time constants of the loop filter, so that a count lands within +-1 of its hold level
+    parameter int SETTLE = 2048,
     parameter int READ_WAIT = 16,
     parameter int MIN_SPAN = 16,
     // count = f_vco * WINDOW / (DIVIDER * f_ref)

@@ -4,7 +4,7 @@ module bandcal_reset;
 
   localparam int COUNT_WIDTH = 13;
   localparam int WINDOW = 4096;
-  localparam int SETTLE = 1024;
+  localparam int SETTLE = 2048;
   localparam int DIVIDER = 75;
   localparam real F_REF = 32e6;
   localparam real PERIOD_NS = 1e9 / F_REF;
