@@ -80,3 +80,8 @@ png: layout
 .PHONY: datasheet
 datasheet:
 	tclsh scripts/datasheet.tcl -build build/signoff "$(RUN)"
+
+# the band calibration logic placed and routed by the openroad flow, in build/flow
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
