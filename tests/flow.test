@@ -190,6 +190,49 @@ test flow-6.5 {an sta log without its hold section fails} -body {
     flow::figures [file join $cases flow_route.log] [file join $cases flow_drc.rpt] [dict replace $sta_logs slow $cut]
 } -returnCodes error -result {no section hold}
 
+# the sdc on a gate-level stand-in with the block's ports and clock domains, read by opensta
+
+proc sdc_reports {sdc {crossings 1}} {
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ss_100C_1v60.lib]
+    set lines [list [list read_liberty $library] [list read_verilog [file join $::cases flow_two_clocks.v]] \
+        "link_design tetlo_bandcal" [list read_sdc $sdc] \
+        "puts {==== unconstrained}" "check_setup -verbose -unconstrained_endpoints"]
+    if {$crossings} {
+        lappend lines "puts {==== into_divider}" \
+            "report_checks -from \[get_clocks clk_ref\] -to \[get_clocks div_out\] -format end -digits 4" \
+            "puts {==== out_of_divider}" \
+            "report_checks -from \[get_clocks div_out\] -to \[get_clocks clk_ref\] -format end -digits 4" \
+            "puts {==== crossing_hold}" \
+            "report_checks -path_delay min -from \[get_clocks clk_ref\] -to \[get_clocks div_out\] -format end"
+    }
+    lappend lines "puts {==== end}"
+    exec sta -no_splash -exit [scratch_file sdc_reports.tcl [join $lines \n]] 2>@1
+}
+
+test flow-8.1 {the sdc leaves no endpoint of the stand-in unconstrained} -body {
+    flow::unconstrained [flow::section [sdc_reports [file join $root flow constraint.sdc]] unconstrained]
+} -result 0
+
+test flow-8.2 {both crossings are bounded by a maximum delay with no hold check} -body {
+    set text [sdc_reports [file join $root flow constraint.sdc]]
+    set found {}
+    foreach name {into_divider out_of_divider} {
+        set section [flow::section $text $name]
+        flow::worst_slack $section max
+        lappend found [regexp -line {^max_delay/setup group path delay$} $section]
+    }
+    lappend found [string trim [flow::section $text crossing_hold]]
+} -result {1 1 {No paths found.}}
+
+test flow-8.3 {a planted sdc without the div_out clock leaves the divider domain unconstrained} -body {
+    file mkdir [file join $scratch planted flow]
+    file copy -force [file join $root flow constraint.sdc] [file join $scratch planted flow]
+    exec patch -p1 -d [file join $scratch planted] < [file join $cases flow_no_div_clock.patch]
+    set sdc [file join $scratch planted flow constraint.sdc]
+    set section [flow::section [sdc_reports $sdc 0] unconstrained]
+    list [flow::unconstrained $section] [regexp -line {^\s+count_reg/D$} $section]
+} -result {4 1}
+
 # the script itself, on rtl that stops the flow at synthesis; its build folder is a temporary one
 
 proc run_flow {args} {
