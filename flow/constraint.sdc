@@ -7,6 +7,8 @@ create_clock -name clk_ref -period $ref_period [get_ports clk_ref]
 create_clock -name div_out -period $div_period [get_ports div_out]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
 
 # the clocks are asynchronous. each crossing keeps a bound on its data path in place of
 # clock groups, which would leave the enable synchroniser and the count read untimed
