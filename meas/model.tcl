@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] model_analysis.tcl]
 source [file join [file dirname [info script]] channel_analysis.tcl]
+source [file join [file dirname [info script]] bandcal_analysis.tcl]
 
 set points {0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6}
 set ends {lo 0.2 hi 1.6}
@@ -218,8 +219,31 @@ proc main {} {
         }
     }
 
-    # channel table from the written parameters
+    # the calibration logic over every channel on this corner's parameters, and the channel table
+    # in the band that it picks
+    set folder [file join $dir calibration]
+    file mkdir $folder
+    set sweep [bandcal::run_sweep $parameter_file $folder]
     set table [channel::table $written]
+    set differs 0
+    foreach record [dict get $sweep records] {
+        set mhz [dict get $record channel]
+        set band [dict get $record band]
+        if {![dict exists $table $mhz]} {
+            error "the calibration sweep ran channel $mhz, which the channel table lacks"
+        }
+        if {$band != [dict get $table $mhz band]} {
+            incr differs
+            set vtune [channel::tune $written $band [expr {1e6 * $mhz}]]
+            dict set table $mhz [dict create band $band vtune $vtune gain [channel::gain $written $band $vtune]]
+        }
+    }
+    if {[llength [dict get $sweep records]] != [dict size $table]} {
+        error "the calibration sweep ran [llength [dict get $sweep records]] channels, the table holds [dict size $table]"
+    }
+    meas::print cal_failures [dict get $sweep figures failures]
+    meas::print cal_channels [dict get $sweep figures channels]
+    meas::print cal_band_differs $differs
     dict for {mhz row} $table {
         meas::print channel_${mhz}_band [dict get $row band]
         meas::print channel_${mhz}_vtune_v [dict get $row vtune]
