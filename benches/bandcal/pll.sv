@@ -1,5 +1,19 @@
 `timescale 1ns / 1fs
 
+// timing of the calibration as the benches build it
+package bandcal_setup;
+  localparam int COUNT_WIDTH = 13;
+  localparam int WINDOW = 4096;
+  localparam int SETTLE = 2048;
+  localparam int MIN_SPAN = 16;
+  localparam int DIVIDER = 75;
+  localparam real F_REF = 32e6;
+  localparam real PERIOD_NS = 1e9 / F_REF;
+  localparam real COUNT_HZ = DIVIDER * F_REF / WINDOW;
+  // a run ends within its four settles and windows and 4 us
+  localparam int RUN_LIMIT = 4 * (SETTLE + WINDOW) + 128;
+endpackage
+
 // the vco model in a behavioural loop: divider, loop filter and its hold levels
 module bandcal_pll #(parameter int DIVIDER = 75, parameter int SEED = 1)
   (input logic band, input logic vtune_hold, input logic vtune_high,

@@ -2,13 +2,8 @@
 
 module bandcal_reset;
 
-  localparam int COUNT_WIDTH = 13;
-  localparam int WINDOW = 4096;
-  localparam int SETTLE = 2048;
-  localparam int DIVIDER = 75;
-  localparam real F_REF = 32e6;
-  localparam real PERIOD_NS = 1e9 / F_REF;
-  localparam int RUN_LIMIT = 4 * (SETTLE + WINDOW) + 128;
+  import bandcal_setup::*;
+
 
   logic clk_ref = 1'b0, clocks = 1'b0, rst_n = 1'b1, start = 1'b0, stopped = 1'b1;
   logic [COUNT_WIDTH-1:0] target = 13'd4113;

@@ -2,16 +2,9 @@
 
 module bandcal_sequence;
 
-  localparam int COUNT_WIDTH = 13;
-  localparam int WINDOW = 4096;
-  localparam int SETTLE = 2048;
-  localparam int MIN_SPAN = 16;
-  localparam int DIVIDER = 75;
-  localparam real F_REF = 32e6;
-  localparam real PERIOD_NS = 1e9 / F_REF;
-  localparam real COUNT_HZ = DIVIDER * F_REF / WINDOW;
+  import bandcal_setup::*;
+
   localparam logic [COUNT_WIDTH-1:0] FULL = '1;
-  localparam int RUN_LIMIT = 4 * (SETTLE + WINDOW) + 128;
   localparam int RUN_LEAST = 4 * (SETTLE + WINDOW);
 
   // dut state encoding

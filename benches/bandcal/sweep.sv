@@ -2,16 +2,8 @@
 
 module bandcal_sweep;
 
-  localparam int COUNT_WIDTH = 13;
-  localparam int WINDOW = 4096;
-  localparam int SETTLE = 2048;
-  localparam int DIVIDER = 75;
-  localparam real F_REF = 32e6;
-  localparam real PERIOD_NS = 1e9 / F_REF;
-  localparam real COUNT_HZ = DIVIDER * F_REF / WINDOW;
+  import bandcal_setup::*;
 
-  // every run must end within its four settles and windows and 4 us
-  localparam int RUN_LIMIT = 4 * (SETTLE + WINDOW) + 128;
   localparam real LOCK_NS = 30000.0;
 
   logic clk_ref = 1'b0, rst_n = 1'b0, start = 1'b0;
