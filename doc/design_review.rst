@@ -24,7 +24,9 @@ on a clean clone of commit 65cdd8b, which reads every ccnf segment over the same
 window and adds the total close-in phase noise. R30 to R33 name it. It printed the same
 figures as R-ci for every row but the two suppression rows and the two phase-noise stretch
 rows, whose Leeson estimates moved by about 0.1 dB at ss_cold and ff_hot now that they take
-kT at the corner's temperature.
+kT at the corner's temperature. ``R-ci3`` is the CI run on a clean clone of commit a22c104,
+which adds the band-select calibration. R22 and C1 to C7 name it, and it printed the same
+figures as R-ci2 for every row that R-ci2 had.
 
 .. list-table::
    :header-rows: 1
@@ -291,9 +293,14 @@ kT at the corner's temperature.
      - Band selection by the count nearest the target at a fixed mid vtune picks the wrong
        band near the overlap.
      - critical
-     - Belongs to the band-select calibration, which is not built.
-     - None yet.
-     - Open with the calibration, and listed on signoff/pending.
+     - ``tetlo_bandcal`` decides by reach: it counts each band with vtune held at 0.3 and at
+       1.5 V and picks the band whose counted range holds the target with the larger margin.
+       The model bench compares the model with the transistors at the hold levels.
+     - bandcal bench (the logic on the model over every channel, three corners' parameters and
+       four scaled sets); model bench at every corner (rows bandcal_corners,
+       model_hold_agreement, channel_vtune).
+     - Every channel reached at every corner, 0 failures (R-ci3); at tt band 1 takes 2402 to
+       2416 MHz and band 0 the rest, as the reach rule should.
    * - R23
      - The per-generator figures of ``.noise`` are output-referred and credit CCNF with gain
        that does not exist when used as source densities.
@@ -409,3 +416,96 @@ kT at the corner's temperature.
      - Total at 10 kHz -75.3 to -76.8 dBc/Hz with CCNF and -65.3 to -72.5 held, a benefit
        of 4.2 to 10.0 dB over the corners and bands, against 11.9 to 17.6 dB on the
        low-frequency sources (R-ci2, doc/phase_noise.rst).
+
+Review of the band-select calibration
+-------------------------------------
+
+Before the calibration was designed, its part of the plan was read once more with only the
+specification and the plan, working the logic's sequences, the counts and the benches by
+hand. Its findings C1 to C7 are below. Results name ``R-ci3``, the CI run on a clean clone
+of commit a22c104, and the runs of ``signoff sim`` that the entries name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 16 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+     - Present result
+   * - C1
+     - The divided LO (28.9 to 37.3 MHz at a ratio of 75) runs about as fast as a 32 MHz
+       reference, so a count of ``div_out`` sampled by the reference aliases (the true 3867
+       and 4153 counts read 229 and 57).
+     - critical
+     - The counter is clocked by ``div_out`` and gated by the window enable through two
+       flip-flops in that domain. The frozen count is read 16 reference cycles after the
+       window closes.
+     - bandcal bench: every count against the model's frequency in its window.
+     - Largest counter error 0.93 count (R-ci3).
+   * - C2
+     - No outcome for "no band reaches", no plausibility check, no tie rule, and a counter
+       sized on the target wraps at the band top.
+     - major
+     - 13-bit saturating counter; ``fail`` with ``done`` when both margins are negative or a
+       band's counts are saturated, zero or closer than 16; a tie goes to band 0; ``done``
+       always rises after a fixed run.
+     - bandcal sequence cases: the divider stopped in each window, at 2x and 0.5x, targets
+       outside both bands, forced counts at the tie, span and saturation limits.
+     - 0 sequence failures (R-ci3).
+   * - C3
+     - The decision rests on the model at the hold levels, where the spec's model row does
+       not look, and at ss_cold and ff_hot every channel lies in one band, so the decision is
+       exercised only at tt.
+     - major
+     - The model bench runs the whole circuit at 0.3 and 1.5 V in both bands and prints the
+       model's error there, the overlap and the smallest coverage. The model's table is every
+       0.1 V, so the hold levels are table points. The bandcal bench also runs the tt set with
+       its band ends moved by -4, -2, +2 and +4%.
+     - model bench at every corner (row model_hold_agreement, at most 0.4%, half the smallest
+       coverage); bandcal bench.
+     - Model error at the hold levels 0.091, 0.21 and 0.25% at tt, ss_cold and ff_hot,
+       overlap at the hold levels 39.6, 18.9 and 53.0 MHz, smallest coverage 19.9, 61.6 and
+       48.7 MHz (R-ci3). With the 0.2 V table the error at ss_cold was 0.385%
+       (doc/failures.rst).
+   * - C4
+     - An Icarus bench that toggles at the LO rate rounds the half period to whole
+       picoseconds (79 channels fall on 7 frequencies) and needs 16 to 65 CPU minutes.
+     - major
+     - The divider schedules its edges from the model's real frequency under a 1 fs
+       precision, with a start phase from a fixed seed; the model steps every 1 us.
+     - bandcal bench prints its CPU time.
+     - 553 channel runs in about 49 s of CPU (R-ci3).
+   * - C5
+     - ``start``, reset and ``done`` were undefined against each other; a ``done`` left high
+       while a new run moves ``band`` lets the PLL close on a band still being measured.
+     - major
+     - ``start`` is synchronised and acts on its rising edge; ``done`` falls within three
+       reference cycles and the run restarts from the first level; ``band`` moves only while
+       ``done`` is low; reset is asserted asynchronously and released synchronously in each
+       domain.
+     - bandcal sequence cases: ``start`` in a settle, a window, between bands, in the
+       decision cycle and held high; reset in a window; reset test for unknown outputs.
+     - 0 sequence failures and 0 unknown outputs (R-ci3). A planted fault
+       (``bandcal_margin_inverted``) is caught by ``bandcal_failures``.
+   * - C6
+     - With no settle wait, or too short a one, the count carries the loop filter's
+       settling.
+     - minor
+     - A real-number RC loop filter (10 us) in the bench, and each count checked within one
+       count of the model's frequency at its hold level. SETTLE is 2048 cycles (64 us); 1024
+       left up to 1.9 counts (doc/failures.rst).
+     - bandcal bench.
+     - Largest settling error 0.079 count (R-ci3).
+   * - C7
+     - With the counter on ``div_out``, an SDC with one clock leaves that domain untimed, so
+       the flow's slack would pass vacuously.
+     - minor
+     - ``div_out`` is clocked at 50 MHz; each crossing is bounded by a maximum delay in both
+       directions, with no hold check; the flow prints unconstrained endpoints.
+     - flow bench (row flow_unconstrained); a flow test with a copy of the SDC without the
+       ``div_out`` clock, which leaves 4 endpoints unconstrained on a small stand-in.
+     - 0 unconstrained endpoints (R-ci3).
+

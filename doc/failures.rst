@@ -397,3 +397,25 @@ change, since the zero levels carry no weight in them. Read again from the raw f
 that run, the resolution at ss_cold is 148 Hz/uA, the held shift is resolved, and the row
 reads -16.5 dB there and -15.8 to -18.4 dB over the ten samples. A tcltest holds a
 staircase whose first segment starts 2 MHz high to its settled zero level.
+
+Band-select calibration
+=======================
+
+Settle wait too short for the count check
+-----------------------------------------
+
+The first calibration waited 1024 reference cycles (32 us) at each hold level. With the
+bench's 10 us loop filter the step from 1.5 to 0.3 V left up to 1.9 counts of settling error
+in the low count, and 146 of 553 channel runs missed the check that each count lies within
+one count of the model's frequency at its hold level, although every chosen band reached its
+channel (``signoff sim signoff/tetlo.toml bandcal`` on the first cut). The wait is now 2048
+cycles (64 us), and the largest settling error is 0.08 count.
+
+Model between its table points at the hold levels
+-------------------------------------------------
+
+The model's capacitance table was taken every 0.2 V, so the hold level 0.3 V lay between two
+points where the curve bends. At ss_cold the model read 0.385% above the transistors there
+(``signoff sim signoff/tetlo.toml model --corner ss_cold``), against 0.4% allowed. The
+table is now taken every 0.1 V, which puts both hold levels on table points, and the error at
+ss_cold fell to 0.21%. The model bench takes 15 block runs per band instead of 8.

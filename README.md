@@ -15,7 +15,9 @@ by one Magic script and extracted, and every row of the whole circuit is judged 
 extraction. The bias and the buffer stay schematic. A real-number SystemVerilog model
 (`model/tetlo_vco.sv`) gives the frequency, amplitude and start-up against vtune, band,
 supply and temperature, with its parameters taken from block runs of the drawn core at the
-same corner. The datasheet is `doc/datasheet.md`.
+same corner. A band-select calibration (`rtl/tetlo_bandcal.sv`, synthesisable SystemVerilog)
+sets `band` from inside the sensor's PLL, and goes through the kit's stock OpenROAD flow.
+The datasheet is `doc/datasheet.md`.
 
 ```
              vdd ─────────────┬──────────── coil centre tap (outside the IP)
@@ -30,7 +32,7 @@ same corner. The datasheet is `doc/datasheet.md`.
 ## Results
 
 The table is the one that `make datasheet` wrote for `doc/datasheet.md` from the CI run
-(`.ci/run`) on commit 65cdd8b, in a clean clone with an empty HOME, and it holds the same
+(`.ci/run`) on commit a22c104, in a clean clone with an empty HOME, and it holds the same
 figures as the datasheet's Specification rows. Every row of the whole circuit is simulated
 on the drawn core, extracted by Magic with its parallel fingers merged, with the
 schematics of the bias and the buffer. The verdict of that run is SIGNOFF OPEN for
@@ -66,10 +68,22 @@ reach reads so. The crossings of the ranges are in `doc/crossings.rst`.
 | idd_off | at most 10 uA | 0.5007 uA | 5.162 uA at ff_hot | met |
 | m1_drain_gate | at most 1.98 V | 1.202 to 1.350 V | 1.652 V at ff_hot band=0 vtune=0.2 | met |
 | model_agreement_corners | at most 1 % | 0.05533 % | 0.2388 % at ff_hot | met (stretch) |
+| model_hold_agreement | at most 0.4 % | 0.09088 % | 0.2490 % at ff_hot | met |
+| channel_vtune | at least 0 V | 0.1180 V | 0.1180 V at tt | met |
+| bandcal_corners | at most 0 | 0 | 0 at tt | met |
+| channel_gain_spread | at most 3 | 2.474 | 2.474 at tt | met (stretch) |
 | ccnf_noise | at least 6 dB | 9.958 dB | 8.797 dB at ss_cold | met |
 | ccnf_hold | at most 1 % | 0.05886 % | 0.1020 % at ff_hot | met |
 | ccnf_closein | at least 6 dB | 15.07 to 17.57 dB | 11.90 dB at ff_hot band=1 vtune=0.9 | met |
 | varactor_bias_share | at least 6 dB | 9.679 to 11.37 dB | -2.065 dB at ff_hot band=0 vtune=0.9 | unmet |
+| flow_violations | at most 0 | 0 | 0 at tt | met |
+| flow_setup_slack_slow | at least 0 ns | 11.66 ns | 11.66 ns at tt | met |
+| flow_hold_slack_slow | at least 0 ns | 0.4747 ns | 0.4747 ns at tt | met |
+| flow_setup_slack_fast | at least 0 ns | 12.99 ns | 12.99 ns at tt | met |
+| flow_hold_slack_fast | at least 0 ns | 0.1416 ns | 0.1416 ns at tt | met |
+| flow_unconstrained | at most 0 | 0 | 0 at tt | met |
+| bandcal_failures | at most 0 | 0 | 0 at tt | met |
+| bandcal_unknown_outputs | at most 0 | 0 | 0 at tt | met |
 | core_negative_resistance (tetlo_core) | at least 2 | 2.991 | 2.922 at ff_hot | met |
 
 The CCNF figure is the frequency shift per uA injected at the switching-device sources
@@ -85,6 +99,17 @@ bound 20 log(8 x resolution / CCNF shift) with `upper_bound_s = 1`, and the tabl
 as "at most". No run of this CI run needed the bound. Before the slow loop and the clean
 hold the row read +7.5 dB at tt and +6.9 to +7.8 dB over the samples, with a hold that left
 the held core a loop gain near 0.6.
+
+The calibration picks a band that reaches every channel at every corner, with vtune from
+0.42 to 0.90 V over the channels and corners (`channel_vtune`, at least 0.12 V inside 0.3 to
+1.5 V). At tt band 1 takes 2402 to 2416 MHz and band 0 the rest. At ss_cold and ff_hot every
+channel lies in one band, so the bandcal bench also runs the tt curve moved by up to 4%
+either way, which carries the decision across every channel. The VCO gain at the channels
+runs from 188 to 568 MHz/V over the corners, and its spread within one corner is at most
+2.5 to 1 (tt), so the varactor's step was not moved. The model agrees with the transistors within 0.25% at the
+hold levels. The routed logic holds 1078 cells in a core of 16,583 um2, with no routing or
+antenna violation, a worst setup slack of 11.66 ns and hold slack of 0.475 ns at the slow
+corner, 12.99 and 0.142 ns at the fast one, and no unconstrained endpoint.
 
 What the loop is for holds. The low-frequency current noise into the tank is 8.8 to 10.1 dB
 lower with CCNF than held (`ccnf_noise`), and the phase noise from the low-frequency sources
@@ -107,11 +132,11 @@ circuit, both at tt: 0.055%. The same comparison at ss_cold and ff_hot reads at 
 
 The drawn core passes `signoff run signoff/tetlo_core.toml` (SIGNOFF PASS in the same run):
 zero DRC errors in Magic and KLayout, an LVS match, and an area of 40,198 um2. The whole
-`.ci/run` took 11.4 minutes (685 s) of wall time on 8 cores: 338 tests passed and 0 failed,
-SIGNOFF OPEN for `signoff/tetlo.toml` (20 of 23 rows, the two suppression rows unmet and out
-of reach and `varactor_bias_share` on `signoff/pending`, both faults caught) and SIGNOFF
-PASS for `signoff/tetlo_core.toml`. The earlier CI runs, on commits 7591bd2 and f71bdb2,
-took 23.0 and 17.5 minutes.
+`.ci/run` took 15.7 minutes (940 s) of wall time on 8 cores: 467 tests passed and 0 failed,
+SIGNOFF OPEN for `signoff/tetlo.toml` (31 of 34 rows, the two suppression rows unmet and out
+of reach and `varactor_bias_share` on `signoff/pending`, all three faults caught) and
+SIGNOFF PASS for `signoff/tetlo_core.toml`. The CI run before the calibration, on commit
+65cdd8b, took 11.4 minutes.
 
 ## Pins
 
@@ -135,6 +160,7 @@ took 23.0 and 17.5 minutes.
 | tetlo_tune | `netlist/tetlo_tune.spice` | nfet varactors 416/0.5 um behind 1.33 pF MIM with a 0.43 kohm gate bias, 0.38 pF switched bank, band inverter |
 | tetlo_bias | `netlist/tetlo_bias.spice` | low-voltage cascode pfet mirror, en inverter, enabled rail vdd_en, buffer biases |
 | tetlo_buffer | `netlist/tetlo_buffer.spice` | MIM divider, nfet pair 40 um, 300 ohm res_high_po loads |
+| tetlo_bandcal | `rtl/tetlo_bandcal.sv`, flow in `flow/` | band-select calibration logic for the sensor's PLL |
 
 The nets of the core that benches probe (`s_p`, `t_p`, `g_p`, `gl_p`, the `_n` side,
 `var_p`, `var_n`, `plate_p`, `plate_n`) are listed once in `netlist/tetlo_core_probes.txt`. The
@@ -142,15 +168,63 @@ layout script labels each of them in the top cell, a test holds every bench's pr
 that list, and every bench checks that its probes are live. The layout itself is
 described in `layout/README.md` and pictured in `doc/tetlo_core.png`.
 
-The IP holds no clocked logic. `en` and `band` act through transistor-level inverters, so
-there is no logic bench, reset test or OpenROAD flow, and the self-checking testbench
-around the model (`tests/tetlo_vco_tb.sv`) is the project's only SystemVerilog bench.
+The IP itself holds no clocked logic. `en` and `band` act through transistor-level
+inverters, and `band` is set by the calibration below.
+
+## Band-select calibration
+
+Inside the sensor's PLL, `tetlo_bandcal` chooses the band by reach, not by nearness. After
+reset, or on a rising edge of `start`, it raises `vtune_hold` so that the loop filter holds
+vtune at 0.3 V and then at 1.5 V (`vtune_high`), in band 0 and then in band 1. At each of the
+four levels it waits 2048 reference cycles for vtune to settle and counts the divider's
+output over 4096 reference cycles. A band's margin is the smaller of the target minus its
+low count and its high count minus the target, the band with the larger margin is chosen (a
+tie goes to band 0), `vtune_hold` falls and `done` rises. `fail` rises with `done` when
+neither band holds the target, or when a band's counts are saturated, zero or closer than
+16 counts. A `start` edge during a run drops `done` within three reference cycles and starts
+again, and `band` moves only while `done` is low.
+
+The divider output runs about as fast as the reference, so it cannot be sampled by it. The
+counter is clocked by `div_out` and gated by the window enable, which crosses into that
+domain through two flip-flops, and the frozen count is read in the reference domain 16
+cycles after the window closes.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk_ref | input | reference clock, 32 MHz |
+| div_out | input | PLL divider output, asynchronous to `clk_ref`; the divider ratio is 75 during calibration |
+| rst_n | input | reset, asserted asynchronously and released synchronously in each clock domain |
+| start | input | a rising edge starts a calibration |
+| target[12:0] | input | count of the wanted channel, round(f / 585.9375 kHz) |
+| band | output | chosen band, to the IP's `band` pin |
+| vtune_hold | output | asks the loop filter to hold vtune |
+| vtune_high | output | which hold level: 0.3 V when low, 1.5 V when high |
+| done | output | calibration finished |
+| fail | output | no band holds the target, or the counts are implausible |
+
+One count is f_vco x 4096 / (75 x 32 MHz), 585.9375 kHz of LO, so 2.44 GHz reads about
+4164 and the 13-bit counter saturates at 4.8 GHz, far above the bands. The channels lie 1.7
+counts apart. A calibration takes 24 643 reference cycles (0.77 ms). WINDOW, SETTLE, the
+count width, MIN_SPAN and the read wait are parameters of the module.
+
+The bandcal bench (`meas/bandcal.tcl`, testbenches in `benches/bandcal/`) runs the logic in
+Icarus around the model with a behavioural divider that schedules its edges from the
+model's frequency and an RC loop filter of 10 us. Over every channel from 2402 to 2480 MHz
+(1 MHz steps) it checks that the chosen band reaches the channel with vtune inside 0.3 to
+1.5 V, that `fail` stays low and that each count lies within one count of the model's
+frequency at its hold level. It runs on the model parameters of tt, ss_cold and ff_hot in
+`benches/bandcal/params/`, which the model bench generated in the CI run on commit 65cdd8b,
+and on the tt set with its band ends moved by -4, -2, +2 and +4%. Its sequence cases cover
+`start` in every phase and held high, reset in a window, a stopped or mistimed divider and
+targets outside both bands, and a reset test counts unknown outputs. The model bench also
+runs the same sweep at each corner on the parameters that it has just taken from the
+transistors (row bandcal_corners).
 
 ## Model
 
 `tetlo_vco` has the IP's pins, with real values for the analog ones, and two outputs of its
 own (`freq`, `amplitude`) and a real `temp` input. The tank capacitance is a table over
-eight tuning points per band, linear between them, with coefficients in vdd and
+fifteen tuning points per band (every 0.1 V), linear between them, with coefficients in vdd and
 temperature at both ends of each band. The frequency is 1/(2 pi sqrt(L C)) sqrt(1 - 1/Q^2)
 with Q = sqrt(L/C)/R of the coil. The model is silent while `en` is low and for the
 start-up delay after it rises, and it stops on a parameter file that is missing, truncated
@@ -163,7 +237,10 @@ steps vdd by 0.1 V and the temperature by 20 C at the band ends, times the start
 an enable edge, and drives the buffer alone for its gain. It writes the parameter file,
 runs the model in Icarus through `benches/model/run.sv`, and compares it with the whole
 circuit at both ends of each band (row model_agreement at tt, and the stretch row
-model_agreement_corners elsewhere).
+model_agreement_corners elsewhere) and at the calibration's hold levels, 0.3 and 1.5 V (row
+model_hold_agreement). From its own parameters it prints the channel table: for every
+channel, the band that the calibration picks, the vtune where the model's curve meets the
+channel and the VCO gain there (row channel_vtune, and the stretch row channel_gain_spread).
 
 ## Tools
 
@@ -176,7 +253,10 @@ The project needs, on the machine:
   fails is on the list of open items in `signoff/pending`.
 - ngspice 45, Magic, netgen and KLayout, and the sky130A PDK under `$PDK_ROOT`.
 - tclsh 8.6 with tcllib, make and patch (Debian packages tcl, tcllib, make, patch).
-- Icarus Verilog 13 (`iverilog`, `vvp`) for the model bench and the model's testbench.
+- Icarus Verilog 13 (`iverilog`, `vvp`) for the model bench, the model's testbench and the
+  calibration's benches.
+- Yosys with read_slang and OpenROAD, and OpenROAD-flow-scripts with its sky130hd platform at
+  `$FLOW_HOME`, for the calibration's flow (`flow/run.tcl`).
 - gnuplot (Debian package gnuplot-nox) for the datasheet's plots and their test.
 - For `make png` only, KLayout's Python (`scripts/layout_png.py`), since KLayout has no Tcl.
 
@@ -191,7 +271,8 @@ It leaves out the mismatch samples, and it exits non-zero while a row misses at 
 present ccnf_suppression misses there; it is out of reach and on `signoff/pending`.
 
 The tests (measurement code, the model's Icarus testbench and parameter extraction, the
-datasheet script, finger merging, and the kit-device and probe checks of the netlists):
+calibration's Icarus benches and planted fault, the flow's report parsing, the datasheet
+script, finger merging, and the kit-device and probe checks of the netlists):
 
     make test
 
@@ -200,6 +281,7 @@ Other targets: `make sim BENCH=osc CORNER=ss_cold` runs one bench at one corner,
 runs the shortest benches at the six crossings of `crossings/tetlo.toml` (outside CI),
 `make closein-peak` runs the closein bench at the peak VCO gain (tt, `vtune` 0.7 V, outside
 CI),
+`make flow` runs the calibration's OpenROAD flow and prints its figures,
 `make layout` and `make extract` build the drawn core and its merged extraction under
 `build/`, `make png` redraws the layout picture, and `make block DECK=settle CORNER=tt`
 runs a block deck from `benches/block` by hand. `make datasheet RUN="signoff run on commit
@@ -217,7 +299,9 @@ logs of a whole sign-off run under `build/signoff`.
 | loop | ccnf_phase_margin, ccnf_hold | T = H_held/H_free - 1 from the drop across Rr with a current at `t`, the gate held ideally; the same with the bench hold on `gl` gives the held core's loop gain, whose largest ratio to the free one from 1 kHz to 1 MHz is row ccnf_hold |
 | noise | phase_noise_1mhz, phase_noise_10khz, ccnf_noise | `.noise` of the tank current with the loop free and held, a power law plus a white floor fitted below 1 MHz, and Leeson's expression (estimates) |
 | closein | ccnf_closein, varactor_bias_share | the oscillating circuit with each low-frequency source stepped in turn (thresholds of M1 and M3, currents across the resistors, the enabled rail), free and held; the shifts weighted by each source's own density give the phase noise of the low-frequency sources at 10 and 100 kHz, and a `.noise` run at the operating point the carrier's 1/f^2 part, which together give the total (estimates, `doc/phase_noise.rst`) |
-| model | model_agreement, model_agreement_corners | command bench: settled block transients of the drawn core give the model's parameters, Icarus runs the model, settled whole-circuit transients give the band ends |
+| model | model_agreement, model_agreement_corners, model_hold_agreement, channel_vtune, bandcal_corners, channel_gain_spread | command bench: settled block transients of the drawn core give the model's parameters, Icarus runs the model, settled whole-circuit transients give the band ends and the hold levels; the channel table and the calibration logic on this corner's parameters |
+| bandcal | bandcal_failures, bandcal_unknown_outputs | command bench without corners: the calibration logic in Icarus around the model over every channel and parameter set, its sequence cases and its reset test |
+| flow | flow_violations, flow_setup_slack_slow, flow_hold_slack_slow, flow_setup_slack_fast, flow_hold_slack_fast, flow_unconstrained | command bench without corners: the stock OpenROAD flow on sky130_fd_sc_hd, routed, then timed with a 5% derate at the slow and fast libraries one at a time |
 | core (core configuration) | core_negative_resistance | admittance of the drawn core alone with the buffer's and the wiring's estimated loads |
 
 Measurements are Tcl in `meas/`, run as each bench's post step. They print a frequency,
@@ -236,6 +320,7 @@ checks against the schematic and against Magic's capacitance.
 |---|---|---|
 | `tests/faults/reference_gated.patch`: the mirror's reference switched off with en | `signoff/tetlo.toml` | ibias_off |
 | `tests/faults/coupling_width.patch`: the buffer's series coupling capacitors typed 58 um wide for 5.8 um, which loads the tank in the whole circuit but not in the model's block runs | `signoff/tetlo.toml` | model_agreement |
+| `tests/faults/bandcal_margin_inverted.patch`: the comparison of the two bands' margins inverted in the calibration logic | `signoff/tetlo.toml` | bandcal_failures |
 | `tests/faults/cx_uncrossed_layout.patch`: each Cx wired to its own half's gate in the layout | `signoff/tetlo_core.toml` | LVS |
 
 ## Documents

@@ -432,7 +432,7 @@ longer moves. `start` and the release of `rst_n` are synchronised in each domain
 
 | Logic bench (Icarus) | Value |
 |---|---|
-| Channel runs (79 channels, 7 parameter sets) | {{fig bandcal tt channels}} |
+| Channel runs (79 channels, 7 parameter sets) | {{fig bandcal tt channels 3}} |
 | Failures over the channel sweep | {{fig bandcal tt sweep_failures}} |
 | Failures over the sequence cases | {{fig bandcal tt sequence_failures}} |
 | Unknown outputs after reset | {{fig bandcal tt unknown_outputs}} |
@@ -458,8 +458,8 @@ the model bench of the CI run on commit 65cdd8b and on the tt set with its band 
 
 Source: model bench at each corner, the calibration logic in Icarus on the parameters that
 the same run takes from the {{origin tetlo}}, and whole-circuit runs at vtune 0.3 and 1.5 V.
-The rows bandcal_corners, model_hold_agreement and channel_vtune are
-{{status bandcal_corners}}, {{status model_hold_agreement}} and {{status channel_vtune}}.
+The row bandcal_corners is {{status bandcal_corners}}, the row model_hold_agreement is
+{{status model_hold_agreement}}, and the row channel_vtune is {{status channel_vtune}}.
 
 The channels in the band that the calibration picks, with the vtune where the model's
 curve meets each channel and the VCO gain there:

@@ -9,7 +9,8 @@ noise of the switching device from moving its bias. A MOS-varactor and switched-
 tunes the tank over two bands, a pfet mirror gated by `en` biases the IP from a 200 uA bench
 current, and a resistively loaded differential pair drives the mixer gates from `lo_p` and
 `lo_n`. The IP holds no clocked logic, and `en` and `band` act through transistor-level
-inverters.
+inverters. A band-select calibration (`tetlo_bandcal`, synthesisable SystemVerilog) sets
+`band` from inside the sensor's PLL.
 
 ## Design
 
@@ -108,7 +109,7 @@ The benches run at three corners.
 
 The figures below come from this run:
 
-> .ci/run on commit 65cdd8b, in a clean clone with an empty HOME
+> .ci/run on commit a22c104, in a clean clone with an empty HOME
 
 Each table names the bench that printed it and the netlist it was taken from. Figures
 marked as extracted layout are simulated on the extracted layout of tetlo_core with the schematics of tetlo_bias and tetlo_buffer. Figures marked as model come
@@ -146,14 +147,14 @@ At tt, `vtune` 0.9 V and band 0 the whole circuit runs at 2.601 GHz
 
 The block transients of the model bench give the frequency at each tuning point.
 
-| Band | Corner (GHz) | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | 1.2 V | 1.4 V | 1.6 V |
-|---|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 2.387 | 2.410 | 2.486 | 2.574 | 2.609 | 2.616 | 2.617 | 2.617 |
-| 1 | tt | 2.246 | 2.265 | 2.328 | 2.402 | 2.430 | 2.434 | 2.435 | 2.435 |
-| 0 | ss_cold | 2.319 | 2.366 | 2.473 | 2.534 | 2.545 | 2.547 | 2.547 | 2.547 |
-| 1 | ss_cold | 2.173 | 2.209 | 2.299 | 2.347 | 2.355 | 2.356 | 2.356 | 2.356 |
-| 0 | ff_hot | 2.465 | 2.478 | 2.521 | 2.604 | 2.668 | 2.691 | 2.695 | 2.697 |
-| 1 | ff_hot | 2.331 | 2.342 | 2.377 | 2.448 | 2.501 | 2.519 | 2.523 | 2.524 |
+| Band | Corner (GHz) | 0.2 V | 0.3 V | 0.4 V | 0.5 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | 1.0 V | 1.1 V | 1.2 V | 1.3 V | 1.4 V | 1.5 V | 1.6 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | tt | 2.387 | 2.394 | 2.410 | 2.440 | 2.486 | 2.535 | 2.574 | 2.598 | 2.609 | 2.614 | 2.616 | 2.617 | 2.617 | 2.617 | 2.617 |
+| 1 | tt | 2.246 | 2.252 | 2.265 | 2.290 | 2.328 | 2.370 | 2.402 | 2.421 | 2.430 | 2.433 | 2.434 | 2.435 | 2.435 | 2.435 | 2.435 |
+| 0 | ss_cold | 2.319 | 2.333 | 2.366 | 2.418 | 2.473 | 2.513 | 2.534 | 2.543 | 2.545 | 2.546 | 2.547 | 2.547 | 2.547 | 2.547 | 2.547 |
+| 1 | ss_cold | 2.173 | 2.184 | 2.209 | 2.253 | 2.299 | 2.331 | 2.347 | 2.353 | 2.355 | 2.356 | 2.356 | 2.356 | 2.356 | 2.356 | 2.356 |
+| 0 | ff_hot | 2.465 | 2.470 | 2.478 | 2.494 | 2.521 | 2.561 | 2.604 | 2.641 | 2.668 | 2.683 | 2.691 | 2.694 | 2.695 | 2.696 | 2.697 |
+| 1 | ff_hot | 2.331 | 2.335 | 2.342 | 2.355 | 2.377 | 2.411 | 2.448 | 2.480 | 2.501 | 2.513 | 2.519 | 2.522 | 2.523 | 2.523 | 2.524 |
 
 Source: extracted layout, model bench, settled block transients.
 
@@ -166,14 +167,14 @@ step. Most of the tuning lies between 0.4 and 1.0 V, and the gain falls nearly t
 toward 1.6 V. The varactor gate tap sits low so that the gate oxide stays within 1.98 V at
 `vtune` 1.6 V, which moves the capacitance step to the lower half of the range.
 
-| Band | Corner (MHz/V) | 0.3 V | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V | 1.5 V |
-|---|---|---|---|---|---|---|---|---|
-| 0 | tt | 115 | 382 | 439 | 178 | 32.8 | 5.75 | 1.00 |
-| 1 | tt | 92.3 | 317 | 367 | 139 | 24.1 | 4.30 | 0.750 |
-| 0 | ss_cold | 231 | 535 | 309 | 54.4 | 6.85 | 0.900 | 0.100 |
-| 1 | ss_cold | 183 | 446 | 243 | 39.1 | 5.00 | 0.650 | 0.0500 |
-| 0 | ff_hot | 64.9 | 217 | 412 | 321 | 114 | 24.5 | 5.60 |
-| 1 | ff_hot | 53.3 | 179 | 352 | 267 | 88.7 | 18.6 | 4.30 |
+| Band | Corner (MHz/V) | 0.2 V | 0.3 V | 0.5 V | 0.6 V | 0.6 V | 0.8 V | 0.9 V | 0.9 V | 1.1 V | 1.1 V | 1.2 V | 1.4 V | 1.4 V | 1.6 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | tt | 74.0 | 156 | 308 | 456 | 486 | 392 | 241 | 116 | 47.1 | 18.6 | 8.00 | 3.50 | 1.40 | 0.600 |
+| 1 | tt | 59.6 | 125 | 251 | 383 | 412 | 323 | 190 | 87.4 | 34.5 | 13.8 | 5.90 | 2.70 | 1.10 | 0.400 |
+| 0 | ss_cold | 140 | 322 | 520 | 550 | 407 | 211 | 81.5 | 27.4 | 10.0 | 3.70 | 1.40 | 0.400 | 0.100 | 0.100 |
+| 1 | ss_cold | 110 | 256 | 432 | 460 | 326 | 160 | 58.5 | 19.6 | 7.20 | 2.80 | 1.00 | 0.300 | 0.100 | 0 |
+| 0 | ff_hot | 46.0 | 83.7 | 157 | 276 | 392 | 432 | 377 | 265 | 152 | 74.8 | 33.7 | 15.3 | 7.40 | 3.80 |
+| 1 | ff_hot | 37.9 | 68.7 | 129 | 229 | 334 | 370 | 318 | 217 | 120 | 57.2 | 25.4 | 11.7 | 5.70 | 2.90 |
 
 Source: extracted layout, model bench, settled block transients.
 
@@ -390,7 +391,7 @@ read once by AC analysis at the operating point and once from the settled block 
 
 The worst of the four band ends differs by 0.055% from the
 transistors, and the model agreement row is met. Linear
-interpolation between the tuning points adds an estimated 0.28% at
+interpolation between the tuning points adds an estimated 0.080% at
 most.
 
 | Model figure at tt | band 0, 0.2 V | band 0, 1.6 V | band 1, 0.2 V | band 1, 1.6 V |
@@ -405,6 +406,174 @@ The LO amplitude is 0.352 of the tank amplitude (buffer block run).
 Source: model bench at tt. The model and transistor frequencies are from the model and from
 the extracted layout. The capacitances, amplitudes and start-up are from block runs of the
 extracted layout, and the sensitivities from the model's coefficients.
+
+## Band-select calibration
+
+`tetlo_bandcal` chooses the band by reach. After reset, or on a rising edge of `start`, it
+raises `vtune_hold`, so that the PLL's loop filter holds vtune at 0.3 V (`vtune_high` low)
+and then at 1.5 V (`vtune_high` high), in band 0 and then in band 1. At each of the four
+levels it waits SETTLE reference cycles and counts the divider's output over WINDOW
+reference cycles. A band's margin is the smaller of target minus its low count and its high
+count minus target. The band with the larger margin is chosen (a tie goes to band 0),
+`vtune_hold` falls and `done` rises. `fail` rises with `done` when neither band holds the
+target, or when a band's counts are saturated, zero or closer than MIN_SPAN. A `start` edge
+during a run drops `done` within three reference cycles and starts again.
+
+The counter is clocked by `div_out` itself, because the divided LO runs about as fast as
+the reference, and its window enable crosses into that domain through two flip-flops. The
+count is read in the reference domain READ_WAIT cycles after the window closes, when it no
+longer moves. `start` and the release of `rst_n` are synchronised in each domain.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk_ref | input | reference clock, 32 MHz |
+| div_out | input | PLL divider output, asynchronous to `clk_ref` (divider ratio 75 during calibration) |
+| rst_n | input | reset, asserted asynchronously, released synchronously in each domain |
+| start | input | a rising edge starts a calibration |
+| target[12:0] | input | count of the wanted channel, round(f / 585.9375 kHz) |
+| band | output | chosen band, to the IP's `band` pin |
+| vtune_hold, vtune_high | output | hold request to the loop filter, and which of the two levels |
+| done | output | calibration finished |
+| fail | output | no band holds the target, or the counts are implausible |
+
+| Parameter | Value |
+|---|---|
+| WINDOW | 4096 reference cycles (128 us); one count is 585.9375 kHz of LO |
+| SETTLE | 2048 reference cycles (64 us), over six time constants of a 10 us loop filter |
+| COUNT_WIDTH | 13 bits, saturating (2.8 GHz reads 4779) |
+| MIN_SPAN | 16 counts |
+| READ_WAIT | 16 reference cycles |
+| Run time | 24 643 reference cycles (0.77 ms) from `start` to `done` |
+
+| Logic bench (Icarus) | Value |
+|---|---|
+| Channel runs (79 channels, 7 parameter sets) | 553 |
+| Failures over the channel sweep | 0 |
+| Failures over the sequence cases | 0 |
+| Unknown outputs after reset | 0 |
+| Largest counter error against the frequency in its window (counts) | 0.930 |
+| Largest settling error at a hold level (counts) | 0.0790 |
+
+Source: bandcal bench, `tetlo_bandcal` with the model `tetlo_vco`, a behavioural divider and
+an RC loop filter in Icarus, on the model parameters of tt, ss_cold and ff_hot generated by
+the model bench of the CI run on commit 65cdd8b and on the tt set with its band ends moved by
+-4, -2, +2 and +4%. The row bandcal_failures is met.
+
+| Calibration on each corner's model | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Channels whose chosen band does not reach them | 0 | 0 | 0 |
+| Model against transistors at the hold levels (%) | 0.091 | 0.21 | 0.25 |
+| Overlap of the bands at the hold levels (MHz) | 39.6 | 18.9 | 53.0 |
+| Smallest channel coverage at the hold levels (MHz) | 19.9 | 61.6 | 48.7 |
+| Lowest channel vtune (V) | 0.418 | 0.471 | 0.674 |
+| Highest channel vtune (V) | 0.864 | 0.618 | 0.902 |
+| Smallest VCO gain at a channel (MHz/V) | 188 | 397 | 214 |
+| Largest VCO gain at a channel (MHz/V) | 465 | 568 | 378 |
+| Gain spread over the channels | 2.47 | 1.43 | 1.77 |
+
+Source: model bench at each corner, the calibration logic in Icarus on the parameters that
+the same run takes from the extracted layout, and whole-circuit runs at vtune 0.3 and 1.5 V.
+The row bandcal_corners is met, the row model_hold_agreement is
+met, and the row channel_vtune is met.
+
+The channels in the band that the calibration picks, with the vtune where the model's
+curve meets each channel and the VCO gain there:
+
+| Channel (MHz) | tt band | tt vtune (V) | tt gain (MHz/V) | ss_cold band | ss_cold vtune (V) | ss_cold gain (MHz/V) | ff_hot band | ff_hot vtune (V) | ff_hot gain (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2402 | 1 | 0.801 | 188 | 0 | 0.471 | 527 | 1 | 0.674 | 337 |
+| 2403 | 1 | 0.806 | 188 | 0 | 0.472 | 528 | 1 | 0.677 | 338 |
+| 2404 | 1 | 0.811 | 188 | 0 | 0.474 | 529 | 1 | 0.680 | 338 |
+| 2405 | 1 | 0.817 | 189 | 0 | 0.476 | 529 | 1 | 0.683 | 338 |
+| 2406 | 1 | 0.822 | 189 | 0 | 0.478 | 530 | 1 | 0.686 | 339 |
+| 2407 | 1 | 0.827 | 189 | 0 | 0.480 | 530 | 1 | 0.689 | 339 |
+| 2408 | 1 | 0.833 | 189 | 0 | 0.482 | 531 | 1 | 0.692 | 340 |
+| 2409 | 1 | 0.838 | 190 | 0 | 0.484 | 532 | 1 | 0.695 | 340 |
+| 2410 | 1 | 0.843 | 190 | 0 | 0.486 | 532 | 1 | 0.698 | 340 |
+| 2411 | 1 | 0.848 | 190 | 0 | 0.488 | 533 | 1 | 0.701 | 362 |
+| 2412 | 1 | 0.854 | 190 | 0 | 0.489 | 534 | 1 | 0.703 | 362 |
+| 2413 | 1 | 0.859 | 190 | 0 | 0.491 | 534 | 1 | 0.706 | 363 |
+| 2414 | 1 | 0.864 | 191 | 0 | 0.493 | 535 | 1 | 0.709 | 363 |
+| 2415 | 0 | 0.418 | 304 | 0 | 0.495 | 536 | 1 | 0.712 | 364 |
+| 2416 | 0 | 0.421 | 304 | 0 | 0.497 | 536 | 1 | 0.714 | 364 |
+| 2417 | 0 | 0.425 | 305 | 0 | 0.499 | 537 | 1 | 0.717 | 365 |
+| 2418 | 0 | 0.428 | 305 | 0 | 0.501 | 532 | 1 | 0.720 | 365 |
+| 2419 | 0 | 0.431 | 305 | 0 | 0.503 | 533 | 1 | 0.723 | 366 |
+| 2420 | 0 | 0.434 | 306 | 0 | 0.504 | 534 | 1 | 0.725 | 366 |
+| 2421 | 0 | 0.438 | 306 | 0 | 0.506 | 534 | 1 | 0.728 | 366 |
+| 2422 | 0 | 0.441 | 307 | 0 | 0.508 | 535 | 1 | 0.731 | 367 |
+| 2423 | 0 | 0.444 | 307 | 0 | 0.510 | 536 | 1 | 0.734 | 367 |
+| 2424 | 0 | 0.447 | 307 | 0 | 0.512 | 536 | 1 | 0.736 | 368 |
+| 2425 | 0 | 0.451 | 308 | 0 | 0.514 | 537 | 1 | 0.739 | 368 |
+| 2426 | 0 | 0.454 | 308 | 0 | 0.516 | 538 | 1 | 0.742 | 369 |
+| 2427 | 0 | 0.457 | 308 | 0 | 0.517 | 538 | 1 | 0.744 | 369 |
+| 2428 | 0 | 0.460 | 309 | 0 | 0.519 | 539 | 1 | 0.747 | 370 |
+| 2429 | 0 | 0.464 | 309 | 0 | 0.521 | 540 | 1 | 0.750 | 370 |
+| 2430 | 0 | 0.467 | 310 | 0 | 0.523 | 540 | 1 | 0.752 | 370 |
+| 2431 | 0 | 0.470 | 310 | 0 | 0.525 | 541 | 1 | 0.755 | 371 |
+| 2432 | 0 | 0.473 | 310 | 0 | 0.527 | 542 | 1 | 0.758 | 371 |
+| 2433 | 0 | 0.477 | 311 | 0 | 0.529 | 542 | 1 | 0.761 | 372 |
+| 2434 | 0 | 0.480 | 311 | 0 | 0.530 | 543 | 1 | 0.763 | 372 |
+| 2435 | 0 | 0.483 | 311 | 0 | 0.532 | 544 | 1 | 0.766 | 373 |
+| 2436 | 0 | 0.486 | 312 | 0 | 0.534 | 544 | 1 | 0.769 | 373 |
+| 2437 | 0 | 0.489 | 312 | 0 | 0.536 | 545 | 1 | 0.771 | 374 |
+| 2438 | 0 | 0.493 | 313 | 0 | 0.538 | 546 | 1 | 0.774 | 374 |
+| 2439 | 0 | 0.496 | 313 | 0 | 0.540 | 546 | 1 | 0.777 | 375 |
+| 2440 | 0 | 0.499 | 313 | 0 | 0.541 | 547 | 1 | 0.779 | 375 |
+| 2441 | 0 | 0.502 | 444 | 0 | 0.543 | 548 | 1 | 0.782 | 375 |
+| 2442 | 0 | 0.504 | 444 | 0 | 0.545 | 548 | 1 | 0.785 | 376 |
+| 2443 | 0 | 0.506 | 445 | 0 | 0.547 | 549 | 1 | 0.787 | 376 |
+| 2444 | 0 | 0.508 | 445 | 0 | 0.549 | 550 | 1 | 0.790 | 377 |
+| 2445 | 0 | 0.511 | 446 | 0 | 0.551 | 550 | 1 | 0.793 | 377 |
+| 2446 | 0 | 0.513 | 446 | 0 | 0.552 | 551 | 1 | 0.795 | 378 |
+| 2447 | 0 | 0.515 | 447 | 0 | 0.554 | 552 | 1 | 0.798 | 378 |
+| 2448 | 0 | 0.517 | 447 | 0 | 0.556 | 552 | 1 | 0.801 | 312 |
+| 2449 | 0 | 0.519 | 448 | 0 | 0.558 | 553 | 1 | 0.804 | 312 |
+| 2450 | 0 | 0.522 | 448 | 0 | 0.560 | 554 | 1 | 0.807 | 313 |
+| 2451 | 0 | 0.524 | 449 | 0 | 0.561 | 554 | 1 | 0.810 | 313 |
+| 2452 | 0 | 0.526 | 450 | 0 | 0.563 | 555 | 1 | 0.813 | 314 |
+| 2453 | 0 | 0.528 | 450 | 0 | 0.565 | 556 | 1 | 0.817 | 314 |
+| 2454 | 0 | 0.531 | 451 | 0 | 0.567 | 556 | 1 | 0.820 | 314 |
+| 2455 | 0 | 0.533 | 451 | 0 | 0.569 | 557 | 1 | 0.823 | 315 |
+| 2456 | 0 | 0.535 | 452 | 0 | 0.570 | 558 | 1 | 0.826 | 315 |
+| 2457 | 0 | 0.537 | 452 | 0 | 0.572 | 558 | 1 | 0.829 | 315 |
+| 2458 | 0 | 0.539 | 453 | 0 | 0.574 | 559 | 1 | 0.833 | 316 |
+| 2459 | 0 | 0.542 | 453 | 0 | 0.576 | 560 | 1 | 0.836 | 316 |
+| 2460 | 0 | 0.544 | 454 | 0 | 0.578 | 560 | 1 | 0.839 | 317 |
+| 2461 | 0 | 0.546 | 454 | 0 | 0.579 | 561 | 1 | 0.842 | 317 |
+| 2462 | 0 | 0.548 | 455 | 0 | 0.581 | 562 | 1 | 0.845 | 317 |
+| 2463 | 0 | 0.550 | 456 | 0 | 0.583 | 562 | 1 | 0.848 | 318 |
+| 2464 | 0 | 0.553 | 456 | 0 | 0.585 | 563 | 1 | 0.851 | 318 |
+| 2465 | 0 | 0.555 | 457 | 0 | 0.586 | 564 | 1 | 0.855 | 319 |
+| 2466 | 0 | 0.557 | 457 | 0 | 0.588 | 564 | 1 | 0.858 | 319 |
+| 2467 | 0 | 0.559 | 458 | 0 | 0.590 | 565 | 1 | 0.861 | 319 |
+| 2468 | 0 | 0.561 | 458 | 0 | 0.592 | 566 | 1 | 0.864 | 320 |
+| 2469 | 0 | 0.564 | 459 | 0 | 0.594 | 566 | 1 | 0.867 | 320 |
+| 2470 | 0 | 0.566 | 459 | 0 | 0.595 | 567 | 1 | 0.870 | 320 |
+| 2471 | 0 | 0.568 | 460 | 0 | 0.597 | 568 | 1 | 0.873 | 321 |
+| 2472 | 0 | 0.570 | 461 | 0 | 0.599 | 568 | 1 | 0.876 | 321 |
+| 2473 | 0 | 0.572 | 461 | 0 | 0.601 | 397 | 1 | 0.880 | 322 |
+| 2474 | 0 | 0.574 | 462 | 0 | 0.603 | 397 | 1 | 0.883 | 322 |
+| 2475 | 0 | 0.577 | 462 | 0 | 0.606 | 398 | 1 | 0.886 | 322 |
+| 2476 | 0 | 0.579 | 463 | 0 | 0.608 | 398 | 1 | 0.889 | 323 |
+| 2477 | 0 | 0.581 | 463 | 0 | 0.611 | 399 | 1 | 0.892 | 323 |
+| 2478 | 0 | 0.583 | 464 | 0 | 0.613 | 399 | 1 | 0.895 | 324 |
+| 2479 | 0 | 0.585 | 464 | 0 | 0.616 | 400 | 1 | 0.898 | 324 |
+| 2480 | 0 | 0.587 | 465 | 0 | 0.618 | 400 | 1 | 0.902 | 214 |
+
+| Routed logic (sky130_fd_sc_hd, stock OpenROAD flow) | Value |
+|---|---|
+| Cells, without fill and tap cells | 1078 |
+| Core area (um2) | 16583 |
+| Routing and antenna violations | 0 |
+| Worst setup slack, slow corner (ns) | 11.7 |
+| Worst hold slack, slow corner (ns) | 0.475 |
+| Worst setup slack, fast corner (ns) | 13.0 |
+| Worst hold slack, fast corner (ns) | 0.142 |
+| Unconstrained endpoints | 0 |
+
+Source: flow bench, `flow/run.tcl`, with `clk_ref` at 32 MHz and `div_out` at 50 MHz, a 5%
+derate, and one corner's library (ss 100 C 1.60 V, ff -40 C 1.95 V) loaded at a time.
 
 ## Specification rows
 
@@ -438,8 +607,20 @@ missed. A binding row that fails is printed as unmet.
 | idd_off | at most 10 uA | 0.5007 uA | 5.162 uA at ff_hot | met |
 | m1_drain_gate | at most 1.98 V | 1.202 to 1.350 V | 1.652 V at ff_hot band=0 vtune=0.2 | met |
 | model_agreement_corners | at most 1 % | 0.05533 % | 0.2388 % at ff_hot | met (stretch) |
+| model_hold_agreement | at most 0.4 % | 0.09088 % | 0.2490 % at ff_hot | met |
+| channel_vtune | at least 0 V | 0.1180 V | 0.1180 V at tt | met |
+| bandcal_corners | at most 0 | 0 | 0 at tt | met |
+| channel_gain_spread | at most 3 | 2.474 | 2.474 at tt | met (stretch) |
 | ccnf_noise | at least 6 dB | 9.958 dB | 8.797 dB at ss_cold | met |
 | ccnf_hold | at most 1 % | 0.05886 % | 0.1020 % at ff_hot | met |
 | ccnf_closein | at least 6 dB | 15.07 to 17.57 dB | 11.90 dB at ff_hot band=1 vtune=0.9 | met |
 | varactor_bias_share | at least 6 dB | 9.679 to 11.37 dB | -2.065 dB at ff_hot band=0 vtune=0.9 | unmet |
+| flow_violations | at most 0 | 0 | 0 at tt | met |
+| flow_setup_slack_slow | at least 0 ns | 11.66 ns | 11.66 ns at tt | met |
+| flow_hold_slack_slow | at least 0 ns | 0.4747 ns | 0.4747 ns at tt | met |
+| flow_setup_slack_fast | at least 0 ns | 12.99 ns | 12.99 ns at tt | met |
+| flow_hold_slack_fast | at least 0 ns | 0.1416 ns | 0.1416 ns at tt | met |
+| flow_unconstrained | at most 0 | 0 | 0 at tt | met |
+| bandcal_failures | at most 0 | 0 | 0 at tt | met |
+| bandcal_unknown_outputs | at most 0 | 0 | 0 at tt | met |
 | core_negative_resistance (tetlo_core) | at least 2 | 2.991 | 2.922 at ff_hot | met |
