@@ -1,5 +1,7 @@
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] model_analysis.tcl]
+
 namespace eval bandcal {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -202,15 +204,13 @@ proc bandcal::scaled {params factor path} {
     if {![info exists inductance] || ![info exists resistance]} {
         error "[file tail $params]: no inductance or resistance"
     }
-    set loss [expr {($resistance / $inductance) ** 2}]
     set output [list [format "# %s with the band ends scaled by %.4g" [file tail $params] $factor]]
     foreach line $lines {
         if {[regexp {^(cap[01])\s+(.*)$} $line -> key values]} {
             set moved {}
             foreach c $values {
-                set w2 [expr {1.0 / ($inductance * $c) - $loss}]
-                set target [expr {$w2 * $factor ** 2}]
-                lappend moved [format %.9g [expr {1.0 / ($inductance * ($target + $loss))}]]
+                set f [model::frequency $c $inductance $resistance]
+                lappend moved [format %.9g [model::cap [expr {$factor * $f}] $inductance $resistance]]
             }
             set line "$key [join $moved]"
         } elseif {[regexp {^(dcap_\w+)\s+(.*)$} $line -> key values]} {

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] pick.tcl]
+source [file join [file dirname [info script]] model_analysis.tcl]
 
 namespace eval channel {
     variable first 2402
@@ -45,25 +45,13 @@ proc channel::capacitance {params band vtune} {
     expr {$c0 + $weight * ($c1 - $c0)}
 }
 
-# the model's frequency across c, in the order of its own expression
+# the model's frequency across c, and the capacitance that it turns into f, with the file's coil
 proc channel::frequency {params c} {
-    set inductance [dict get $params inductance]
-    set resistance [dict get $params resistance]
-    if {$c <= 0} {
-        error "tank capacitance $c is not positive"
-    }
-    set q [expr {sqrt($inductance / $c) / $resistance}]
-    if {$q <= 1.0} {
-        error "tank q $q does not exceed 1"
-    }
-    expr {1.0 / (2.0 * acos(-1) * sqrt($inductance * $c)) * sqrt(1.0 - 1.0 / ($q * $q))}
+    model::frequency $c [dict get $params inductance] [dict get $params resistance]
 }
 
-# capacitance that the model turns into f
 proc channel::cap {params f} {
-    set inductance [dict get $params inductance]
-    set resistance [dict get $params resistance]
-    expr {$inductance / ($resistance ** 2 + (2.0 * acos(-1) * $f * $inductance) ** 2)}
+    model::cap $f [dict get $params inductance] [dict get $params resistance]
 }
 
 proc channel::at {params band vtune} {

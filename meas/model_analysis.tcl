@@ -19,10 +19,14 @@ namespace eval model {
     }
 }
 
-# tank capacitance that resonates with the lossy coil at f
-proc model::cap {f} {
-    variable inductance
-    variable resistance
+# tank capacitance that resonates with the lossy coil at f; the bench's coil unless another is given
+proc model::cap {f {inductance {}} {resistance {}}} {
+    if {$inductance eq {}} {
+        set inductance $model::inductance
+    }
+    if {$resistance eq {}} {
+        set resistance $model::resistance
+    }
     if {$f <= 0} {
         error "frequency $f is not positive"
     }
@@ -31,9 +35,13 @@ proc model::cap {f} {
 }
 
 # resonance of the lossy coil across c, the inverse of model::cap
-proc model::frequency {c} {
-    variable inductance
-    variable resistance
+proc model::frequency {c {inductance {}} {resistance {}}} {
+    if {$inductance eq {}} {
+        set inductance $model::inductance
+    }
+    if {$resistance eq {}} {
+        set resistance $model::resistance
+    }
     set loss [expr {$resistance ** 2 * $c / $inductance}]
     if {$c <= 0 || $loss >= 1.0} {
         error "no resonance with $c F across the coil"
